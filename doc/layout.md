@@ -1,0 +1,105 @@
+# Layout of the core
+
+The core (hs_ota, hs_ccii, hs_r12, hs_cint) is drawn by Python scripts in layout/, one function a cell.
+`python3 -m layout.draw [CELL ...]` draws the named cells (all four by default), writes build/gds/CELL.gds
+and doc/layout_CELL.png, and prints the two rule measures below for each cell. It exits non-zero if any
+cell fails. The GDS is built, never committed. The kit's DRC and LVS in the sign-off are the checks, and the
+script judges nothing.
+
+## Devices
+
+Every device is a PCell of the PDK's library SG13_dev, written by KLayout one call at a time and read back
+with gdstk, which places and wires them. KLayout runs once for each PCell and parameter set, and the result
+is cached in build/gds/devices/. PCell texts are dropped so that no device label can name a net.
+
+| schematic device | PCell | parameters | terminals as drawn |
+|---|---|---|---|
+| sg13_hv_nmos | nmosHV | w (total), l, ng | Metal1 strips over the contacts, S D S D ... from the left; one GatPoly finger each, not joined |
+| sg13_hv_pmos | pmosHV | w (total), l, ng | as nmosHV, inside an NWell 0.62 um larger than the Activ |
+| rppd | rppd | w, l, b = 0 | a Metal1 head at each end of a vertical body |
+| cap_cmim | cmim | w, l | top plate TopMetal1, bottom plate Metal5 0.6 um larger than the MIM |
+
+The MOS PCells draw neither a gate contact nor a body tie. The kit's gate strap joins the fingers with a
+GatPoly bar 0.16 um clear of the Activ and contacts it to Metal1. Substrate ties are p+ Activ with the
+Substrate marker (40/0) over it, because Magic extracts p+ Activ without that marker as a plain diffusion
+rather than a tie. Ports are a shape and a text on the metal's pin purpose (datatype 2), which Magic takes
+as a port.
+
+The cmim PCell sets the top plate's inset from the Vmim grid, so it changes with the size (0.11 um at
+54.4 um, 0.48 um at 81.6 um). Plate spacings are taken from the drawn plates, not from the MIM.
+
+## hs_r12
+
+The five rppd units (w = 2 um, l = 12.1 um) stand in one row at a 3 um pitch:
+
+    dummy  R2A  R1  R2B  dummy
+
+R1 is the centre unit (X to IN). R2 is the two outer units in series (W to mid to IN), so R1 and R2 share
+the row's mean gradient. LVS merges the series pair and can't tell this wiring from one that takes R2 from
+the centre unit and one outer unit, so the script and this note state it. The dummies have both heads on
+the p+ ring around the row.
+
+- IN joins the bottom heads of R1 and R2B on Metal1.
+- mid joins the top heads of R2A and R2B on Metal2, over R1's head.
+- X, W and IN leave over the ring on Metal2.
+
+| port | layer | place |
+|---|---|---|
+| X | Metal2 | top edge, above R1 |
+| W | Metal2 | bottom edge, below R2A |
+| IN | Metal2 | bottom edge, below R2B |
+| VSS | Metal1 | bottom side of the ring |
+
+The R1/R2 noise is budget M4. The schematic's estimated wire load on mid is gone, since the extraction now
+gives it.
+
+## hs_cint
+
+The 40 pF is nine cap_cmim plates of 54.4 um in a 3 x 3 array, the same MIM area as the four 81.6 um plates
+first planned. The kit's DRC allows at most 5625 um2 of MIM in one device (MIM.g), and an 81.6 um plate has
+6659 um2.
+
+- The top plates (Z) are joined by 10 um TopMetal1 bridges and brought out above the array, where a stack
+  of TopVia1, Via4 and Via3 lands Z on Metal3.
+- The bottom plates are one Metal5 sheet (VSS). The plates stand 0.8 um further apart than their Metal5,
+  which leaves 2.2 um between top plates against the 1.64 um of TM1.b. A gap in the Metal5 under 0.6 um
+  would break the wide-line space rule, so the sheet is drawn whole.
+- A p+ ring surrounds the array, and eight Metal1 to Metal5 stacks tie the sheet to its lower side.
+
+| port | layer | place |
+|---|---|---|
+| Z | Metal3 | top edge, centre |
+| VSS | Metal1 | bottom side of the ring |
+
+## Rule measures
+
+Two of the kit's rules are also measured by the drawing script on the drawn polygons:
+
+- LU.b, the largest distance from any N+ area outside an NWell to a substrate tie (at most 20 um).
+- The smallest space beside a wide line over a run above the rule's: 0.22 um on Metal1 (wider than 0.3 um),
+  0.24 um on Metal2 to Metal5 (wider than 0.39 um, run above 1 um), 0.6 um where width and run pass 10 um,
+  and 5 um on TopMetal2 (wider than 5 um, run above 50 um).
+
+The script counts only edges that face each other, so a space between a wide line and its own polygon (a
+notch) is left to the DRC. "None" means that no wide line of that kind has a neighbour alongside.
+
+| cell | LU.b farthest N+ (um) | Metal1 > 0.3 um | Metal2-5 > 0.39 um | Metal2-5 > 10 um | TopMetal2 > 5 um |
+|---|---|---|---|---|---|
+| hs_ota | | | | | |
+| hs_ccii | | | | | |
+| hs_r12 | no N+ area | 1.72 | 5.40 (Metal2) | no wide line | no wide line |
+| hs_cint | no N+ area | none | 3.00 (Metal5) | none (Metal5) | no wide line |
+
+## Sign-off of the passive cells
+
+Each passive cell has its own configuration of kind analog with one row from its own testbench, judged on
+the extracted netlist at tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C, wcs) and ff_cold (3.6 V, -40 C, bcs).
+
+| cell | row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| hs_r12 | R2/R1 at 1 MHz | 1.99 to 2.01 | 2.000 (R1 1.599 kohm) | 2.000 (1.787 kohm) | 2.000 (1.431 kohm) |
+| hs_cint | C at 1 MHz | 35 to 45 pF | 40.13 | 44.14 | 36.13 |
+
+The capacitance limits allow the kit's 10 % MIM spread at the wcs and bcs corners. The ratio is exact
+because no mismatch is simulated. Both cells pass DRC and LVS, with 20.8 fF (hs_r12) and 101.5 fF (hs_cint)
+of extracted wiring.
