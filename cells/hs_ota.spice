@@ -31,8 +31,4 @@ XM6 Z mirror top_out top_out sg13_hv_pmos w=36u l=0.5u ng=4
 XCLAMPTOP top_in EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XCLAMPMIRROR mirror EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
-* WIRING
-Cw_z Z VSS 20f ; about 100 um of Metal3 to the capacitor and the CCII
-Cw_mirror mirror VSS 6f ; about 30 um of Metal2 across the pair
-Cw_top top_in VSS 4f ; about 20 um of Metal2 across the mirror
 .ends
