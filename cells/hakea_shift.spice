@@ -22,7 +22,8 @@ XCINT z VSS hs_cint
 XBUF w OUT ibb run run_b VDD VSS hs_buf
 
 * WIRE LOADS BETWEEN BLOCKS
-* Z, the tails, NB, IBC and IBB carry their routing in the leaf cells that drive them.
+* The tails, NB, IBC and IBB carry their routing in the leaf cells that drive them.
+Cw_z z VSS 20f ; about 100 um of Metal3, OTA to the capacitor and the CCII
 Cw_x x VSS 10f ; about 50 um of Metal2, CCII to R1
 Cw_w w VSS 20f ; about 100 um of Metal2, CCII to R2 and the buffer
 Cw_in IN VSS 30f ; about 150 um of Metal2, pin to the pair and R1, R2

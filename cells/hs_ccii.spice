@@ -25,10 +25,12 @@ XMCN1 mirror ncascode mirror_x VSS sg13_hv_nmos w=32u l=0.45u ng=4 ; budget C4
 XMCN2 gate_n ncascode mirror_z VSS sg13_hv_nmos w=32u l=0.45u ng=4 ; budget C4
 XMN1 mirror_x mirror VSS VSS sg13_hv_nmos w=45u l=1u ng=4 ; gm/ID 9, budget C4
 XMN2 mirror_z mirror VSS VSS sg13_hv_nmos w=45u l=1u ng=4 ; gm/ID 9, budget C4
-* The series resistor puts a zero near 180 MHz against the pole of the pair's gate on X.
+* The series resistor puts a zero near 115 MHz against the pole of the pair's gate on X.
 XRC gate_n comp VSS rppd w=1u l=6u b=0 ; 1.6 kohm, budget C15
-XCC comp VSS cap_cmim w=21u l=21u ; 660 fF, budget C15
-XCAB gate_p gate_n cap_cmim w=12u l=12u ; budget C16
+XCC comp VSS cap_cmim w=24u l=24u ; 0.87 pF, budget C15
+* The gate link holds gate_p to gate_n from about 1 MHz up, because the floating pair alone lets gate_p lag
+* and bend at the carrier, which made most of the hot corners' second harmonic.
+XCAB gate_p gate_n cap_cmim w=48u l=48u ; 3.5 pF, budget C16
 
 * CLASS-AB CONTROL
 XMFS gate_p IB VDD VDD sg13_hv_pmos w=7.8u l=1u ng=1 ; 6 uA, budget C5
@@ -43,10 +45,10 @@ XMRP2 float_p float_p float_p_high VDD sg13_hv_pmos w=1.8u l=2u ng=1 ; copy of X
 XMRP1 float_p_high float_p_high VDD VDD sg13_hv_pmos w=1.5u l=0.8u ng=1 ; XMPO / 8
 
 * OUTPUT AND COPY
-XMPO source_px gate_p VDD VDD sg13_hv_pmos w=12u l=0.8u ng=4 ; 11 uA, area for the W copy match, budget C7
+XMPO source_px gate_p VDD VDD sg13_hv_pmos w=12u l=0.8u ng=4 ; 24 uA, area for the W copy match, budget C7
 XMPC X pcascode source_px VDD sg13_hv_pmos w=18u l=0.4u ng=4 ; budget C8
 XMNC X ncascode_out source_nx VSS sg13_hv_nmos w=4.5u l=0.45u ng=1 ; budget C8
-XMNO source_nx gate_n VSS VSS sg13_hv_nmos w=9u l=2u ng=4 ; 11 uA, area for the W copy match, budget C7
+XMNO source_nx gate_n VSS VSS sg13_hv_nmos w=9u l=2u ng=4 ; 24 uA, area for the W copy match, budget C7
 XMPOW source_pw gate_p VDD VDD sg13_hv_pmos w=12u l=0.8u ng=4 ; copy of XMPO
 XMPCW W pcascode source_pw VDD sg13_hv_pmos w=18u l=0.4u ng=4 ; copy of XMPC
 XMNCW W ncascode_out source_nw VSS sg13_hv_nmos w=4.5u l=0.45u ng=1 ; copy of XMNC
@@ -66,10 +68,4 @@ XSFN float_n ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XSGN gate_n ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XSM mirror ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* WIRES
-Cw_x X VSS 10f ; about 50 um of Metal2
-Cw_w W VSS 10f ; about 50 um of Metal2
-Cw_z Z VSS 5f ; about 25 um of Metal2
-Cw_gate_p gate_p VSS 4f ; about 20 um of Metal2
-Cw_gate_n gate_n VSS 4f ; about 20 um of Metal2
 .ends
