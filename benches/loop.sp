@@ -1,4 +1,4 @@
-hakea-shift loop gains: OTA and capacitor at every code, CCII follower, buffer outer and inner loops
+hakea-shift loop gains: OTA and capacitor at every code, CCII follower at rest and at peak current, both buffer loops
 .include benches/lib/iref.sp
 .param code=0
 .option method=gear reltol=1e-4
@@ -45,6 +45,8 @@ Iinner xbuf.shunt xbuf.shunt_gate dc 0 ac 0
 Iinner_shunt 0 xbuf.shunt dc 0 ac 0
 XRCOPY rcopy 0 0 rppd w=2u l=1u b=0
 Vrcopy rcopy 0 1
+XR1COPY r1copy 0 0 rppd w=2u l=12.1u b=0
+Vr1copy r1copy 0 1
 
 .control
 op
@@ -52,18 +54,31 @@ let rs = 1 / abs(i(vrcopy))
 let inject = 1 / rs
 set rs = "$&rs"
 set inject = "$&inject"
+set appendwrite
 
-* NORTON-INJECTED LOOPS AT CODE 0
-alter iccii acmag = $inject
-ac dec 20 1k 10g
-wrdata ccii_voltage.txt v(x) v(xccii.sense)
-alter iccii acmag = 0
-alter iccii_shunt acmag = 1
-ac dec 20 1k 10g
-let into_load = (v(x) - v(xccii.sense)) / $rs
-wrdata ccii_current.txt into_load
-alter iccii_shunt acmag = 0
+* CCII LOOP AT REST AND AT THE CARRIER'S PEAK
+* At the carrier's peak X sits 100 mV sin(lag/2) from IN, about 90 mV at code 0, which drives about 56 uA
+* through R1 at tt. Vota's DC sets that offset of Z, and so of X, from IN, because the OTA loop holds N at IN.
+* The three cases run at rest, sourcing and sinking, and ccii_dc.txt holds the current in R1 of each, read
+* with the R1 copy.
+foreach offset 0 0.09 -0.09
+  alter vota dc = $offset
+  op
+  let r1_current = (v(x) - v(in)) * abs(i(vr1copy))
+  wrdata ccii_dc.txt r1_current
+  alter iccii acmag = $inject
+  ac dec 20 1k 10g
+  wrdata ccii_voltage.txt v(x) v(xccii.sense)
+  alter iccii acmag = 0
+  alter iccii_shunt acmag = 1
+  ac dec 20 1k 10g
+  let into_load = (v(x) - v(xccii.sense)) / $rs
+  wrdata ccii_current.txt into_load
+  alter iccii_shunt acmag = 0
+end
+alter vota dc = 0
 
+* BUFFER LOOPS AT REST
 alter iouter acmag = $inject
 ac dec 20 1k 10g
 wrdata outer_voltage.txt v(out) v(xbuf.feedback)
@@ -87,7 +102,6 @@ destroy all
 
 * OTA AND CAPACITOR LOOP AT EVERY CODE
 setplot const
-set appendwrite
 let code = 0
 while code < 64
   alterparam code = $&code

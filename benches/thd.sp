@@ -26,7 +26,7 @@ foreach offset -0.05 0.05
   alterparam vin_offset = $offset
   reset
   tran 1n 193u 0 5n
-  wrdata thd_{$offset}.txt v(src) v(out) v(c0) v(c5)
+  wrdata thd_{$offset}.txt v(src) v(out) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(vdd)
 end
 .endc
 .end

@@ -77,3 +77,39 @@ that covers each one now; "Design review: findings and evidence" gives the figur
      - Binding row
      - The thd and function benches run both ends of IN's DC range at every corner and print the worst.
      - thd and function benches
+   * - R9
+     - A run whose operating point fell back to a transient one passed the log check ("Dynamic gmin stepping
+       failed", "source stepping failed", "Transient op started"), although the level shifters' latches can
+       then sit between the rails and the .nodeset guesses hold no voltage.
+     - Coverage
+     - The post scripts refuse those lines. The phase bench reads d0 to d5, run and VDD from the operating
+       point of each AC run, the noise bench from an op before each noise run, and both posts require every
+       line at its rail and equal to the code analysed.
+     - phase and noise benches, the log check of every macro bench, tests of the log check and of both posts
+       with a stuck bit, a latch between the rails and a powered-down macro
+   * - R10
+     - The thd bench checked its own counter nets (c0, c5), not the macro's latched bits, so a level shifter
+       that could not flip would have left the previous code analysed.
+     - Coverage
+     - The thd bench writes d0 to d5 and VDD, and the post requires all six bits at their rails and equal to
+       the code over every analysed period.
+     - thd bench, tests with a known answer, each bit stuck low and bits that flip two periods late
+   * - R11
+     - The CCII's loop was probed at rest only. At ff_cold with 56 uA in R1 it gave 70.5 degrees sourcing and
+       59.8 sinking, against 67.5 at rest.
+     - Binding row
+     - The loop bench also probes the CCII with Z, and so X, held 90 mV above and below IN, which drives the
+       carrier's peak current through R1 (about 56 uA at tt). The post prints the three margins and the worst
+       as ccii_pm_deg.
+     - loop bench (row ccii_stability), tests of the loop post
+   * - R14
+     - On a fresh machine ``make check`` failed until the pinned Python packages were installed by hand.
+     - Build
+     - Every make target that runs Python installs requirements.txt first, and again whenever it changes.
+     - ``make check``
+   * - R16
+     - Wake-up was resolved to whole carrier periods, so the 2 us printed at every corner was a bound rather
+       than a figure.
+     - Measurement
+     - The one-period fitting window steps by an eighth of a period, so t_wake_us resolves to 0.125 us.
+     - wakeup bench, tests of the settling measure with a known answer and an eighth-period step

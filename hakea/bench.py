@@ -10,8 +10,10 @@ import numpy as np
 
 KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim")
 MODEL_CARD = re.compile(r"^\.lib\s+\S*ihp-sg13g2\S*/cornerMOShv\.lib\s+mos_(tt|ss|ff|sf|fs)(_mismatch)?\s*$", re.M)
+# An operating point that gmin and source stepping could not find falls back to a transient one, which
+# leaves the level shifters' latches wherever they settle, so those lines are refused as well.
 LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                       r"measure\s+\S+\s+failed|failed!", re.I | re.M)
+                       r"measure\s+\S+\s+failed|failed!|stepping failed|transient op started", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -42,13 +44,15 @@ def require_kit(run, devices=KIT_DEVICES):
 
 
 def require_clean_log(run, name="run.log"):
-    """Fails on a log with an ngspice error or a failed measure, or none at all."""
+    """Fails on a log with an ngspice error, a failed measure or operating point, or none at all."""
     path = run / name
     if not path.is_file():
         raise BenchError(f"no {name} in {run}")
-    bad = LOG_ERROR.search(path.read_text(errors="replace"))
+    text = path.read_text(errors="replace")
+    bad = LOG_ERROR.search(text)
     if bad:
-        raise BenchError(f"{name}: {bad.group(0).strip()}")
+        line = text[text.rfind("\n", 0, bad.start()) + 1:].split("\n", 1)[0]
+        raise BenchError(f"{name}: {line.strip()}")
 
 
 def table(run, name, columns, rows=None):

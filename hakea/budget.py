@@ -1,6 +1,6 @@
 """Budget figures from the gm/ID tables: the pair's transconductance over the corners and the phase range it gives.
 
-Prints the lines that docs/budget.md quotes; run after `make tables`.
+Prints the lines that "Budgets" quotes; run after `make tables`.
 """
 
 import math

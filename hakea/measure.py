@@ -101,10 +101,11 @@ def mean_power(time, volts, amps, freq, start, periods):
     return float(np.mean(v * i))
 
 
-def settle_time(time, out, source, freq, start, final_periods=2, phase_tol=2.0, gain_tol_db=0.2):
-    """Time from START until the period-by-period lag and gain stay within the tolerances of their final values.
+def settle_time(time, out, source, freq, start, final_periods=2, phase_tol=2.0, gain_tol_db=0.2, steps=8):
+    """Time from START until one-period fits of lag and gain stay within the tolerances of their final values.
 
-    The final values come from the last FINAL_PERIODS whole periods; each earlier period is fitted on its own.
+    The final values come from the last FINAL_PERIODS whole periods. The one-period window steps back from the
+    end of the record by 1/STEPS of a period, so the time resolves to that step.
     """
     time = np.asarray(time, float)
     count = int(np.floor((time[-1] - start) * freq + 1e-9))
@@ -113,15 +114,15 @@ def settle_time(time, out, source, freq, start, final_periods=2, phase_tol=2.0, 
     end = start + (count - final_periods) / freq
     final_lag, final_gain = lag_of(time, out, source, freq, end, final_periods)
     settled = None
-    for index in range(count - 1, -1, -1):
-        lag, gain = lag_of(time, out, source, freq, start + index / freq, 1)
+    for index in range(steps * (count - 1), -1, -1):
+        lag, gain = lag_of(time, out, source, freq, start + index / (steps * freq), 1)
         error = (lag - final_lag + 180.0) % 360.0 - 180.0
         if abs(error) > phase_tol or abs(20 * np.log10(gain / final_gain)) > gain_tol_db:
             break
         settled = index
     if settled is None:
         raise MeasureError("not settled even in the last period")
-    return settled / freq, final_lag, final_gain
+    return settled / (steps * freq), final_lag, final_gain
 
 
 # NOISE

@@ -10,10 +10,31 @@ CODES = 64
 CARRIER = 1e6
 PEAK = 0.1
 OFFSETS = ("-0.05", "0.05")
+BITS = 6
+RAIL = 0.1  # share of VDD within which a latched line must sit at its rail
+
+
+def require_code(case, code, lines, supply):
+    """Fails unless every sample of the macro's latched lines sits at a rail and spells CODE.
+
+    LINES holds d0..d5, one row a bit, then any line that must be high (run).
+    """
+    lines = np.atleast_2d(np.asarray(lines, float))
+    high = lines > (1 - RAIL) * supply
+    if not np.all(high | (lines < RAIL * supply)):
+        raise bench.BenchError(f"{case}: a latched line sits between the rails at code {code}")
+    if not np.all(high[BITS:]):
+        raise bench.BenchError(f"{case}: the macro is powered down at code {code}")
+    held = sum(high[bit].astype(int) << bit for bit in range(BITS))
+    if np.any(held != code):
+        raise bench.BenchError(f"{case}: the macro holds code {held[held != code][0]} where code {code} is analysed")
 
 
 def phase(folder):
     data = bench.table(folder, "phase_codes.txt", 3, rows=CODES)
+    levels = bench.table(folder, "phase_bits.txt", 24, rows=CODES)[:, 1::3]
+    for code in range(CODES):
+        require_code("phase_bits.txt", code, levels[code, :-1, None], levels[code, -1])
     response = data[:, 1] + 1j * data[:, 2]
     lags = measure.lag_deg(response)
     gains = 20 * np.log10(np.abs(response))
@@ -56,20 +77,22 @@ def thd_window(code):
 def thd(folder):
     rows = []
     for offset in OFFSETS:
-        time, (src, out, bit0, bit5) = bench.traces(folder, f"thd_{offset}.txt", 4)
-        high = 0.5 * np.max(bit0)
+        time, (src, out, *bits, vdd) = bench.traces(folder, f"thd_{offset}.txt", 3 + BITS)
         for code in range(CODES):
             start = thd_window(code)
             inside = (time >= start) & (time < start + 1 / CARRIER - 5e-9)
-            if not np.any(inside) or np.any((bit0[inside] > high) != bool(code & 1)) \
-                    or np.any((bit5[inside] > high) != bool(code & 32)):
-                raise bench.BenchError(f"thd_{offset}.txt: the code counter is not at {code} where it is analysed")
+            if not np.any(inside):
+                raise bench.BenchError(f"thd_{offset}.txt: no samples where code {code} is analysed")
+            require_code(f"thd_{offset}.txt", code, [bit[inside] for bit in bits], np.min(vdd[inside]))
             rows.append((float(offset), code, measure.thd_db(time, out, CARRIER, start, 1)))
     bench.save_parts(folder, "thd_codes.csv", "in_offset_v,code,thd_db", rows)
     bench.emit("thd_max_db", max(row[2] for row in rows))
 
 
 def noise(folder):
+    levels = bench.table(folder, "noise_bits.txt", 16, rows=CODES)[:, 1::2]
+    for code in range(CODES):
+        require_code("noise_bits.txt", code, levels[code, :-1, None], levels[code, -1])
     data = bench.table(folder, "noise_codes.txt", 2)
     if len(data) % CODES:
         raise bench.BenchError(f"noise_codes.txt: {len(data)} rows do not split into {CODES} codes")
@@ -146,12 +169,28 @@ def loop(folder):
     bench.emit("ota_pm_deg", min(case[0] for case in ota))
     bench.emit("ota_ugf_min_mhz", min(case[1] for case in ota) / 1e6)
     bench.emit("ota_ugf_max_mhz", max(case[1] for case in ota) / 1e6)
+
+    currents = bench.table(folder, "ccii_dc.txt", 2, rows=3)[:, 1]
+    rest, source, sink = currents
+    if source <= 0 or sink >= 0 or abs(rest) > 0.1 * min(source, -sink):
+        raise bench.BenchError(f"ccii_dc.txt: R1 carries {rest * 1e6:.3g} uA at rest, {source * 1e6:.3g} uA sourcing"
+                               f" and {sink * 1e6:.3g} uA sinking")
+    ccii = injections(folder, "ccii", 3)
+    bench.save_parts(folder, "loop_ccii_cases.csv", "r1_current_ua,pm_deg,ugf_hz,crossings",
+                     [(current * 1e6, *case) for current, case in zip(currents, ccii)])
+    bench.emit("ccii_source_ua", source * 1e6)
+    bench.emit("ccii_sink_ua", -sink * 1e6)
+    for name, case in zip(("rest", "source", "sink"), ccii):
+        bench.emit(f"ccii_{name}_pm_deg", case[0])
+    bench.emit("ccii_ugf_mhz", ccii[0][1] / 1e6)
+    bench.emit("ccii_crossings", max(case[2] for case in ccii))
+    bench.emit("ccii_pm_deg", min(case[0] for case in ccii))
+
     margins = {}
-    for name in ("ccii", "outer", "inner"):
+    for name in ("outer", "inner"):
         margins[name], ugf, count = injections(folder, name)[0]
         bench.emit(f"{name}_ugf_mhz", ugf / 1e6)
         bench.emit(f"{name}_crossings", count)
-    bench.emit("ccii_pm_deg", margins["ccii"])
     bench.emit("buf_outer_pm_deg", margins["outer"])
     bench.emit("buf_inner_pm_deg", margins["inner"])
     bench.emit("buf_pm_deg", min(margins["outer"], margins["inner"]))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hakea import bench, posts
+from hakea import bench, measure, posts
 
 KIT = "/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = """.subckt unit a b VSS VDD
@@ -54,6 +54,22 @@ def test_log_with_error_fails(tmp_path, monkeypatch):
         bench.require_clean_log(folder)
 
 
+@pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed",
+                                  "Transient op started", "Warning: True gmin stepping failed"])
+def test_log_with_a_fallen_back_operating_point_fails(tmp_path, monkeypatch, line):
+    log = f"Note: Starting dynamic gmin stepping\n{line}\nNote: Starting source stepping\nNo. of Data Rows : 1\n"
+    folder = run_folder(tmp_path, monkeypatch, log=log)
+    with pytest.raises(bench.BenchError, match=line.split(": ")[-1]):
+        bench.require_clean_log(folder)
+
+
+def test_log_with_a_stepped_operating_point_passes(tmp_path, monkeypatch):
+    log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "Note: Starting source stepping\nSource stepping completed\nInitial Transient Solution\n"
+           "No. of Data Rows : 3009\n")
+    bench.require_clean_log(run_folder(tmp_path, monkeypatch, log=log))
+
+
 def test_missing_and_garbled_tables_fail(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, monkeypatch)
     with pytest.raises(bench.BenchError, match="not written"):
@@ -79,10 +95,25 @@ def allpass_rows(gms, cap=40e-12):
     return np.column_stack([np.full(len(gms), 1e6), response.real, response.imag])
 
 
+def latched_levels(codes, vdd=3.3, run=1.0):
+    """d0..d5, run and VDD of each code, as the decks write them."""
+    codes = np.asarray(codes)
+    bits = [vdd * ((codes >> bit) & 1) for bit in range(6)]
+    return np.column_stack(bits + [np.full(len(codes), vdd * run), np.full(len(codes), vdd)])
+
+
+def write_levels(folder, name, levels, complex_columns):
+    """A wrdata file of the levels: an AC run's (frequency, real, imaginary), or an op's (scale, value)."""
+    scale = np.full(len(levels), 1e6 if complex_columns else 0.7)
+    parts = [(scale, level, 0 * level) if complex_columns else (scale, level) for level in levels.T]
+    np.savetxt(folder / name, np.column_stack([column for part in parts for column in part]))
+
+
 def test_phase_post_on_known_codes(tmp_path, monkeypatch, capsys):
     folder = run_folder(tmp_path, monkeypatch)
     gms = 1.58e-6 * 3.5 * (25 + np.arange(64))
     np.savetxt(folder / "phase_codes.txt", allpass_rows(gms))
+    write_levels(folder, "phase_bits.txt", latched_levels(np.arange(64)), True)
     posts.phase(folder)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     wc = 2 * np.pi * 1e6 * 40e-12
@@ -96,19 +127,75 @@ def test_phase_post_on_known_codes(tmp_path, monkeypatch, capsys):
 def test_phase_post_needs_every_code(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, monkeypatch)
     np.savetxt(folder / "phase_codes.txt", allpass_rows(np.full(63, 250e-6)))
+    write_levels(folder, "phase_bits.txt", latched_levels(np.arange(64)), True)
     with pytest.raises(bench.BenchError, match="rows"):
         posts.phase(folder)
 
 
-def counting_record(folder, offset, worst_code, share, order, bit0_stuck=False):
+def wrong_levels(fault):
+    """Latched levels of the 64 codes with one fault: a bit stuck, a latch between the rails, or powered down."""
+    levels = latched_levels(np.arange(64))
+    if fault == "stuck":
+        levels[37, 0] = 0.0
+    elif fault == "metastable":
+        levels[21, 3] = 1.6
+    else:
+        levels[50, 6] = 0.0
+    return levels
+
+
+FAULTS = [("stuck", "holds code 36 where code 37"), ("metastable", "between the rails at code 21"),
+          ("off", "powered down at code 50")]
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_phase_post_refuses_a_code_that_the_macro_did_not_latch(tmp_path, monkeypatch, fault):
+    folder = run_folder(tmp_path, monkeypatch)
+    np.savetxt(folder / "phase_codes.txt", allpass_rows(1.58e-6 * 3.5 * (25 + np.arange(64))))
+    write_levels(folder, "phase_bits.txt", wrong_levels(fault[0]), True)
+    with pytest.raises(bench.BenchError, match=fault[1]):
+        posts.phase(folder)
+
+
+def noise_rows(worst_code, density=8e-9):
+    freq = np.geomspace(1e5, 1e7, 41)
+    return np.vstack([np.column_stack([freq, np.full_like(freq, 2 * density if code == worst_code else density)])
+                      for code in range(64)])
+
+
+def test_noise_post_takes_the_noisiest_code(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, monkeypatch)
+    np.savetxt(folder / "noise_codes.txt", noise_rows(45))
+    write_levels(folder, "noise_bits.txt", latched_levels(np.arange(64)), False)
+    posts.noise(folder)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    rms = 16e-9 * np.sqrt(1e7 - 1e5)
+    assert float(figures["noise_max_uv"]) == pytest.approx(rms * 1e6, rel=1e-3)
+    assert float(figures["dr_min_db"]) == pytest.approx(20 * np.log10(0.1 / np.sqrt(2) / rms), abs=0.01)
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_noise_post_refuses_a_code_that_the_macro_did_not_latch(tmp_path, monkeypatch, fault):
+    folder = run_folder(tmp_path, monkeypatch)
+    np.savetxt(folder / "noise_codes.txt", noise_rows(45))
+    write_levels(folder, "noise_bits.txt", wrong_levels(fault[0]), False)
+    with pytest.raises(bench.BenchError, match=fault[1]):
+        posts.noise(folder)
+
+
+def counting_record(folder, offset, worst_code, share, order, stuck_bit=None, late=0.0, vdd=3.3):
+    """The thd bench's counting transient: the macro's bits follow the code LATE seconds after the counter."""
     time = np.linspace(0, 193e-6, 77201)
-    code = np.where(time < posts.THD_FIRST, 0, np.floor((time - posts.THD_FIRST) / posts.THD_STEP) + 1)
-    code = np.minimum(code, 63)
+
+    def count(at):
+        return np.minimum(np.where(at < posts.THD_FIRST, 0, np.floor((at - posts.THD_FIRST) / posts.THD_STEP) + 1), 63)
+
+    code = count(time)
+    held = count(time - late).astype(int)
     harmonic = np.where(code == worst_code, share, 0.001)
     out = 1.6 + 0.1 * np.sin(2 * np.pi * 1e6 * time) + harmonic * 0.1 * np.sin(2 * np.pi * order * 1e6 * time)
-    bit0 = 1.2 * (code % 2) * (0 if bit0_stuck else 1)
-    bit5 = 1.2 * (code >= 32)
-    traces = [1.6 + 0 * time, out, bit0, bit5]
+    bits = [vdd * ((held >> bit) & 1) * (bit != stuck_bit) for bit in range(6)]
+    traces = [1.6 + 0 * time, out, *bits, np.full_like(time, vdd)]
     np.savetxt(folder / f"thd_{offset}.txt", np.column_stack([c for trace in traces for c in (time, trace)]))
 
 
@@ -123,12 +210,28 @@ def test_thd_post_takes_the_worst_code(tmp_path, monkeypatch, capsys, worst):
     assert float(value) == pytest.approx(-40.0, abs=0.01)
 
 
-def test_thd_post_refuses_a_stuck_code_bit(tmp_path, monkeypatch):
+@pytest.mark.parametrize("stuck", range(6))
+def test_thd_post_refuses_a_stuck_code_bit(tmp_path, monkeypatch, stuck):
+    folder = run_folder(tmp_path, monkeypatch)
+    counting_record(folder, "-0.05", 5, 0.01, 2, stuck_bit=stuck)
+    with pytest.raises(bench.BenchError, match=f"holds code 0 where code {1 << stuck} is analysed"):
+        posts.thd(folder)
+
+
+def test_thd_post_refuses_bits_that_switch_late(tmp_path, monkeypatch):
+    # shifters that take two periods to flip still hold the previous code in the analysed third
+    folder = run_folder(tmp_path, monkeypatch)
+    counting_record(folder, "-0.05", 5, 0.01, 2, late=2.2e-6)
+    with pytest.raises(bench.BenchError, match="holds code 0 where code 1 is analysed"):
+        posts.thd(folder)
+
+
+def test_thd_post_takes_bits_that_settle_within_two_periods(tmp_path, monkeypatch, capsys):
     folder = run_folder(tmp_path, monkeypatch)
     for offset in ("-0.05", "0.05"):
-        counting_record(folder, offset, 5, 0.01, 2, bit0_stuck=True)
-    with pytest.raises(bench.BenchError, match="counter"):
-        posts.thd(folder)
+        counting_record(folder, offset, 5, 0.01, 2, late=1.5e-6)
+    posts.thd(folder)
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(-40.0, abs=0.01)
 
 
 def test_main_turns_failures_into_exit_status(tmp_path, monkeypatch):
@@ -136,6 +239,18 @@ def test_main_turns_failures_into_exit_status(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         bench.main(posts.phase)
     assert stop.value.code == 1
+
+
+def test_main_refuses_a_phase_run_whose_operating_point_fell_back(tmp_path, monkeypatch, capsys):
+    log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nTransient op started\n"
+    folder = run_folder(tmp_path, monkeypatch, log=log)
+    np.savetxt(folder / "phase_codes.txt", allpass_rows(1.58e-6 * 3.5 * (25 + np.arange(64))))
+    write_levels(folder, "phase_bits.txt", latched_levels(np.arange(64)), True)
+    with pytest.raises(SystemExit) as stop:
+        bench.main(posts.phase)
+    assert stop.value.code == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "stepping failed" in output.err
 
 
 def function_case(folder, code, offset, lag_deg, power_w, vdd=3.3):
@@ -188,20 +303,32 @@ def test_pd_post_refuses_a_latch_in_the_wrong_state(tmp_path, monkeypatch):
         posts.pd(folder)
 
 
-def probe_files(folder, name, scale=1.0, blocks=1):
-    freq = np.geomspace(1e3, 1e10, 141)
-    s = 2j * np.pi * freq
-    gain = 1e4 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e8)))
-    z_in, z_out = 1.0 / (s * 1e-13), 2e3 + 0 * s
-    current = -scale / (z_out + z_in * (1 + gain))
-    v_loaded = current * z_in
-    v_driving = v_loaded + scale
-    v_node = 1.0 / ((1 + gain) / z_out + 1.0 / z_in)
-    into_load = v_node / z_in
-    volt = np.column_stack([freq, v_driving.real, v_driving.imag, freq, v_loaded.real, v_loaded.imag])
-    amps = np.column_stack([freq, into_load.real, into_load.imag])
-    np.savetxt(folder / f"{name}_voltage.txt", np.vstack([volt] * blocks))
-    np.savetxt(folder / f"{name}_current.txt", np.vstack([amps] * blocks))
+PROBE_FREQ = np.geomspace(1e3, 1e10, 141)
+
+
+def probe_loop(second_pole):
+    """A two-pole loop, and the same loop seen through the probe's loaded break (2 kohm into 0.1 pF)."""
+    s = 2j * np.pi * PROBE_FREQ
+    gain = 1e4 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * second_pole)))
+    return gain, gain / (1 + s * 2e3 * 1e-13)
+
+
+def probe_files(folder, name, scale=1.0, blocks=1, second_poles=None):
+    volt, amps = [], []
+    for second_pole in second_poles or [1e8] * blocks:
+        s = 2j * np.pi * PROBE_FREQ
+        gain = probe_loop(second_pole)[0]
+        z_in, z_out = 1.0 / (s * 1e-13), 2e3 + 0 * s
+        current = -scale / (z_out + z_in * (1 + gain))
+        v_loaded = current * z_in
+        v_driving = v_loaded + scale
+        v_node = 1.0 / ((1 + gain) / z_out + 1.0 / z_in)
+        into_load = v_node / z_in
+        volt.append(np.column_stack([PROBE_FREQ, v_driving.real, v_driving.imag, PROBE_FREQ, v_loaded.real,
+                                     v_loaded.imag]))
+        amps.append(np.column_stack([PROBE_FREQ, into_load.real, into_load.imag]))
+    np.savetxt(folder / f"{name}_voltage.txt", np.vstack(volt))
+    np.savetxt(folder / f"{name}_current.txt", np.vstack(amps))
 
 
 def test_probe_post_reads_the_two_pole_margin(tmp_path, monkeypatch):
@@ -223,6 +350,38 @@ def test_probe_post_refuses_a_scaled_injection(tmp_path, monkeypatch):
         posts.injections(folder, "ccii")
 
 
+def loop_folder(tmp_path, monkeypatch, r1_currents):
+    folder = run_folder(tmp_path, monkeypatch)
+    probe_files(folder, "ota", blocks=64)
+    probe_files(folder, "ccii", second_poles=[2e8, 3e8, 1e8])
+    probe_files(folder, "outer")
+    probe_files(folder, "inner", second_poles=[1.5e8])
+    np.savetxt(folder / "ccii_dc.txt", np.column_stack([np.full(3, 0.7), r1_currents]))
+    return folder
+
+
+def test_loop_post_takes_the_worst_ccii_case(tmp_path, monkeypatch, capsys):
+    folder = loop_folder(tmp_path, monkeypatch, [0.3e-6, 56e-6, -55e-6])
+    posts.loop(folder)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    for case, second_pole in (("rest", 2e8), ("source", 3e8), ("sink", 1e8)):
+        expected = measure.worst_margin(PROBE_FREQ, probe_loop(second_pole)[1])[0]
+        assert figures[f"ccii_{case}_pm_deg"] == pytest.approx(expected, abs=0.05)
+    assert figures["ccii_sink_pm_deg"] == pytest.approx(51.8 - 5.7, abs=0.3)
+    assert figures["ccii_pm_deg"] == figures["ccii_sink_pm_deg"]
+    assert figures["ccii_source_ua"] == pytest.approx(56.0)
+    assert figures["ccii_sink_ua"] == pytest.approx(55.0)
+    assert figures["buf_pm_deg"] == figures["buf_outer_pm_deg"] < figures["buf_inner_pm_deg"]
+
+
+@pytest.mark.parametrize("currents", [[0.3e-6, 56e-6, 56e-6], [0.3e-6, -55e-6, -55e-6], [20e-6, 56e-6, -55e-6]])
+def test_loop_post_refuses_ccii_cases_without_the_peak_currents(tmp_path, monkeypatch, currents):
+    folder = loop_folder(tmp_path, monkeypatch, currents)
+    with pytest.raises(bench.BenchError, match="R1 carries"):
+        posts.loop(folder)
+
+
 def wakeup_record(folder, code, tau, enable_rises=(3e-6,)):
     time = np.linspace(0, 12e-6, 24001)
     enable = np.where(time < 0.2e-6, 1.2, 0.0)
@@ -241,8 +400,9 @@ def test_wakeup_post_takes_the_slower_code_from_the_enable_edge(tmp_path, monkey
     for code in (0, 63):
         wakeup_record(folder, code, 1.2e-6 if code == slow else 0.2e-6)
     posts.wakeup(folder)
-    # with tau = 1.2 us the period from 4 to 5 us after the edge still fits about -0.25 dB; the next is within 0.2
-    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(5.0, abs=0.01)
+    # a one-period fit reads about the envelope at the window's centre: with tau = 1.2 us the window from 4.0 us
+    # after the edge reads -0.206 dB, the one from 4.125 us -0.186 dB
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(4.125, abs=0.001)
 
 
 def test_wakeup_post_refuses_a_run_without_one_enable_edge(tmp_path, monkeypatch):

@@ -67,7 +67,7 @@ calibration search).
 | buffer_step_settle (own row) | <= 200 ns | 39 | 45 (worst) | buf_block |
 
 The last CI run took 23 minutes on 8 cores; one 6 us transient of the whole macro takes about 11 s alone
-and 14 s with every core busy. Wake-up is read in whole carrier periods after EN rises.
+and 14 s with every core busy. Wake-up is read in eighths of a carrier period after EN rises.
 
 Every row is judged on the schematic. No block is drawn yet, so no figure comes from an extracted layout.
 
@@ -80,9 +80,10 @@ Every row is judged on the schematic. No block is drawn yet, so no figure comes 
 each block's own bench. `make tables` writes the gm/ID tables to build/tables/, and
 `python3 -m hakea.budget` prints the table figures that "Budgets" quotes.
 
-The project needs ngspice (45 or later, with OSDI), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the
-packages in requirements.txt, GNU make and `signoff`, the sign-off command. Only a last line that reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45 or later, with OSDI), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
+pip, GNU make and `signoff`, the sign-off command. The make targets install the packages pinned in
+requirements.txt. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is on the pending list.
 
 ## Layout of the project
 
@@ -92,5 +93,5 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 | benches/ | the ngspice decks of the specification's rows; benches/blocks/ the blocks' own benches |
 | hakea/ | tables, measurements and the post scripts of the benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | budget, design review, failures |
+| doc/ | design review and its evidence, budgets, failures, layout |
 | tests/ | pytest tests of the measurements; tests/faults/ the planted faults |
