@@ -30,6 +30,7 @@ Cload out 0 5p
 Cw_x x 0 10f ; the parent's wire loads
 Cw_w w 0 20f
 Cw_out out 0 20f
+Cw_z z 0 20f
 
 * PROBES
 * The OTA loop is broken between Z and the OTA's N gate by a series source. The other loops are broken at
