@@ -1,7 +1,7 @@
 .subckt hs_dac NB EN D0 D1 D2 D3 D4 D5 TB T0 T1 T2 T3 T4 T5 VSS
 
 * UNIT SOURCES
-* 5u/4u at 1.67 uA: gm/ID about 10, VDsat 0.18 V (budget O10, O11)
+* 5u/4u at 1.96 uA: gm/ID about 9.2, VDsat 0.19 V (budget O10, O11)
 XDUMMY1 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 
 * base, 25 units

@@ -1,7 +1,7 @@
 .subckt hs_ota P N Z TB T0 T1 T2 T3 T4 T5 EN VDD VSS
 
 * INPUT PAIR
-* unit 0.95u/4u at 0.83 uA a side, gm/ID about 7 (budget O4, O5, O6)
+* unit 0.95u/4u at 0.98 uA a side, gm/ID about 6.2 (budget O4, O5, O6)
 * each slice half is its own instance, one finger a unit
 XPB mirror P TB VSS sg13_hv_nmos w=23.75u l=4u ng=25
 XNB Z N TB VSS sg13_hv_nmos w=23.75u l=4u ng=25

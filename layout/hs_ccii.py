@@ -1,0 +1,628 @@
+import gdstk
+
+from layout import kit
+
+# Metal1 carries the devices, their gate bars and the rails, Metal2 runs vertically from a strip or
+# a gate bar to a Metal3 level, Metal3 runs horizontally and Metal4 joins levels vertically. Where
+# Metal2 stubs come into a channel from both sides, the levels are ordered so that no two stubs of
+# different nets share a column.
+WIRE = 0.39  # Metal2 to Metal4, as wide as a via pad so that no pad leaves a notch
+TIE = 0.55  # Activ gap from a device to its tie
+ENCLOSURE = 0.62  # NWell rules inside ThickGateOx
+WELL_SPACE = 1.8
+
+# COLUMNS
+# x of the Metal4 risers from the bias channel and of the pair's gate lines (Metal2)
+COLUMNS = {
+    "VDD_left": -16.3, "IB": -15.5, "Z": -15.3, "pair_cascode": -13.0, "ncascode": -12.0,
+    "mirror": 0.0, "sense": 15.3,
+    "pcascode": 16.4, "X": 17.2, "gate_n": 18.0, "gate_p": 18.8, "ncascode_out": 19.6,
+    "float_n_low": 44.4, "float_p_high": 45.2, "VDD_right": 46.0,
+}
+EDGE = -17.0  # left edge, where IB, EN and ENB leave
+
+# PAIR
+# D strips of the pair rows, A for XMP1 (pair_x, gate sense), B for XMP2 (pair_z, gate Z). The
+# second row is the complement of the first, which puts both centroids at the array centre. The
+# fingers are 6.34 um, half the schematic's, so that each half has nine drain strips in each row.
+ROW_PLAN = "ABBA" * 4 + "AB"
+
+
+def square(x, y, half=0.15):
+    return (x - half, y - half, x + half, y + half)
+
+
+def name(cell, text, metal, box):
+    """Net name on the metal's text purpose: names the net for extraction, unlike a port."""
+    number, _ = kit.LAYERS[metal]
+    cell.add(gdstk.Label(text, kit.centre(box), layer=number, texttype=25))
+
+
+def wire(cell, metal, x0, y0, x1, y1):
+    half = WIRE / 2
+    return kit.rect(cell, metal, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half,
+                    max(y0, y1) + half)
+
+
+def stack(cell, x, y, bottom="Metal1", top="Metal4"):
+    return kit.via(cell, bottom, top, square(x, y))
+
+
+def width(kind, w, l, ng):
+    return kit.mos(kind, w, l, ng).terminals["activ"][0][2]
+
+
+def centre_x(box):
+    return (box[0] + box[2]) / 2
+
+
+class Mos:
+    """A placed sg13_hv device with its strips left to right and its gate bar, if any."""
+
+    def __init__(self, cell, kind, w, l, ng, x, y, gate="bottom", top=None):
+        device = kit.mos(kind, w, l, ng)
+        height = device.terminals["activ"][0][3]
+        if top is not None:
+            y = top - height
+        self.cell = cell
+        self.placed = device.place(cell, (x, y))
+        self.strips = sorted(self.placed["S"] + self.placed["D"])
+        self.sources = self.strips[0::2]
+        self.drains = self.strips[1::2]
+        self.fingers = self.placed["G"]
+        self.activ = self.placed["activ"][0]
+        self.side = gate
+        self.bar = kit.gate_strap(cell, self.placed, side=gate) if gate else None
+
+    def band(self):
+        """Height of the gate bar's Metal1 as drawn for several contacts. A lone contact's pad is
+        grown to the minimum area and comes nearer the Activ, so joins keep to this band."""
+        if self.side == "bottom":
+            return self.activ[1] - 0.44, self.activ[1] - 0.18
+        return self.activ[3] + 0.18, self.activ[3] + 0.44
+
+    def extend_bar(self, x):
+        """Run the gate bar on Metal1 out to x, as deep as a via pad on it; returns the bar's
+        centre height there."""
+        low, high = self.band()
+        low, high = (low - 0.06, high) if self.side == "bottom" else (low, high + 0.06)
+        kit.rect(self.cell, "Metal1", min(x - 0.15, self.bar[0]), low, max(x + 0.15, self.bar[2]),
+                 high)
+        return self.activ[1] - 0.35 if self.side == "bottom" else self.activ[3] + 0.35
+
+    def gate_point(self, x=None):
+        """A Via1 on the gate bar at x (a finger centre by default), its pad kept 0.2 um off the
+        Activ. Returns the via centre."""
+        if x is None:
+            x = centre_x(self.fingers[0])
+        y = self.extend_bar(x)
+        kit.via(self.cell, "Metal1", "Metal2", square(x, y))
+        return x, y
+
+    def diode(self):
+        """Drains onto the gate bar."""
+        low, high = self.band()
+        for strip in self.drains:
+            if self.side == "bottom":
+                kit.rect(self.cell, "Metal1", strip[0], low, strip[2], strip[1] + 0.01)
+            else:
+                kit.rect(self.cell, "Metal1", strip[0], strip[3] - 0.01, strip[2], high)
+            kit.rect(self.cell, "Metal1", min(self.bar[0], strip[0]), low,
+                     max(self.bar[2], strip[2]), high)
+
+
+def join(cell, devices):
+    """One Metal1 bar across the gate bars of devices in a row."""
+    low, high = devices[0].band()
+    return kit.rect(cell, "Metal1", min(d.bar[0] for d in devices), low,
+                    max(d.bar[2] for d in devices), high)
+
+
+def drop(cell, strip, y):
+    """Strip towards the level at y: a Via1 near the strip's end on that side and Metal2."""
+    x = centre_x(strip)
+    middle = (strip[1] + strip[3]) / 2
+    start = min(strip[1] + 0.2, middle) if y < middle else max(strip[3] - 0.2, middle)
+    kit.via(cell, "Metal1", "Metal2", square(x, start))
+    wire(cell, "Metal2", x, start, x, y)
+    return x
+
+
+def gate_drop(cell, point, y):
+    """From a gate bar's Via1 on Metal2 towards the level at y."""
+    x, start = point
+    wire(cell, "Metal2", x, start, x, y)
+    return x
+
+
+def to_rail(cell, strips, rail):
+    """Metal1 strips run on to a rail's Metal1 box."""
+    for strip in strips:
+        kit.rect(cell, "Metal1", strip[0], min(strip[1], rail[3] - 0.1), strip[2],
+                 max(strip[3], rail[1] + 0.1))
+
+
+def level(cell, y, stubs, taps=()):
+    """Metal3 level at y over the stubs and taps, with a Via2 on each Metal2 stub. Stubs closer
+    than 0.8 um are joined on Metal2 along the level, and a via closer than 0.45 um to the last
+    one is left out, which keeps the Metal2 and Via2 spaces."""
+    xs = sorted(set(round(x, 4) for x in stubs))
+    last = None
+    for index, x in enumerate(xs):
+        if index and x - xs[index - 1] < 0.8:
+            wire(cell, "Metal2", xs[index - 1], y, x, y)
+        if last is None or x - last >= 0.45:
+            kit.via(cell, "Metal2", "Metal3", square(x, y))
+            last = x
+    every = list(stubs) + list(taps)
+    return wire(cell, "Metal3", min(every), y, max(every), y)
+
+
+def riser(cell, x, y0, y1, vias=()):
+    """Metal4 from y0 to y1 with a Via3 onto each Metal3 level in vias."""
+    wire(cell, "Metal4", x, y0, x, y1)
+    for y in vias:
+        kit.via(cell, "Metal3", "Metal4", square(x, y))
+
+
+def gate_contact(cell, gate, above):
+    x0, y0, x1, y1 = gate
+    box = (x0, y1, x1, y1 + 0.30) if above else (x0, y0 - 0.30, x1, y0)
+    return kit.contact(cell, box, base="GatPoly")
+
+
+# ERROR AMPLIFIER
+def pair_row(cell, y, plan):
+    """One row of the pair: 36 fingers of 6.34 um with its own gate contacts, sense fingers above
+    the Activ and Z fingers below. Returns the row and its two gate bars."""
+    row = Mos(cell, "pmos", 228.24, 0.4, 36, -width("pmos", 228.24, 0.4, 36) / 2, y, gate=None)
+    for finger, gate in enumerate(row.fingers):
+        gate_contact(cell, gate, above=plan[finger // 2] == "A")
+    left, right = row.fingers[0][0], row.fingers[-1][2]
+    top, bottom = row.activ[3], row.activ[1]
+    sense = kit.rect(cell, "Metal1", left, top + 0.2, right, top + 0.46)
+    z = kit.rect(cell, "Metal1", left, bottom - 0.46, right, bottom - 0.2)
+    return row, sense, z
+
+
+def amplifier(cell, rail):
+    """XMT, the pair, its cascodes and the NMOS mirror, one above the other from the VSS rail."""
+    points = {}
+
+    # MIRROR
+    mirror_width = width("nmos", 45, 1, 8)
+    y = rail[3] + TIE
+    xmn = [Mos(cell, "nmos", 45, 1, 8, x, y, gate="top") for x in (-0.75 - mirror_width, 0.75)]
+    for device in xmn:
+        to_rail(cell, device.sources, rail)
+    join(cell, xmn)
+    points["mirror_gate"] = (COLUMNS["mirror"], xmn[0].activ[3] + 0.35)
+    stack(cell, *points["mirror_gate"])
+    lower = xmn[0].activ[3] + 1.1
+
+    # NMOS CASCODES
+    cascode_width = width("nmos", 32, 0.45, 8)
+    y = lower + 1.5
+    xmcn = [Mos(cell, "nmos", 32, 0.45, 8, x, y) for x in (-0.75 - cascode_width, 0.75)]
+    join(cell, xmcn)
+    points["ncascode"] = (COLUMNS["ncascode"], xmcn[0].extend_bar(COLUMNS["ncascode"]))
+    stack(cell, *points["ncascode"])
+    for device, net in zip((xmn[0], xmn[1]), ("mirror_x", "mirror_z")):
+        xs = [drop(cell, strip, lower) for strip in device.drains]
+        other = xmcn[0] if net == "mirror_x" else xmcn[1]
+        xs += [drop(cell, strip, lower) for strip in other.sources]
+        name(cell, net, "Metal3", level(cell, lower, xs))
+
+    # PMOS CASCODES, EACH IN A WELL ON ITS SOURCE
+    upper = xmcn[0].activ[3] + 0.975
+    cap_width = width("pmos", 126, 0.4, 12)
+    offset = WELL_SPACE / 2 + ENCLOSURE
+    y = upper + 0.9
+    xmcp = [Mos(cell, "pmos", 126, 0.4, 12, x, y) for x in (-offset - cap_width, offset)]
+    join(cell, xmcp)
+    points["pair_cascode"] = (COLUMNS["pair_cascode"], xmcp[0].extend_bar(COLUMNS["pair_cascode"]))
+    stack(cell, *points["pair_cascode"])
+    ties = []
+    for device in xmcp:
+        activ = device.activ
+        tie = kit.ntap(cell, activ[0], activ[3] + TIE, activ[2], activ[3] + TIE + 0.5, well=False)
+        to_rail(cell, device.sources, tie)
+        kit.rect(cell, "NWell", activ[0] - ENCLOSURE, activ[1] - ENCLOSURE, activ[2] + ENCLOSURE,
+                 tie[3] + 0.05 + ENCLOSURE)
+        ties.append(tie)
+    xs = [drop(cell, strip, upper) for strip in xmcp[0].drains + xmcn[0].drains]
+    name(cell, "mirror", "Metal3", level(cell, upper, xs, taps=[COLUMNS["mirror"]]))
+    xs = [drop(cell, strip, upper) for strip in xmcp[1].drains + xmcn[1].drains]
+    name(cell, "gate_n", "Metal3", level(cell, upper, xs, taps=[COLUMNS["gate_n"]]))
+    points["mirror_level"] = upper
+    points["gate_n_level"] = upper
+
+    # PAIR
+    tie_top = ties[0][3] + 0.05
+    pair_z_low, pair_x_low = tie_top + 0.6, tie_top + 1.3
+    y = tie_top + ENCLOSURE + WELL_SPACE + ENCLOSURE
+    complement = ROW_PLAN.translate(str.maketrans("AB", "BA"))
+    lower_row, lower_sense, lower_z = pair_row(cell, y, complement)
+    tail_y = lower_row.activ[3] + 0.95
+    tail_tie = kit.ntap(cell, lower_row.activ[0], tail_y - 0.25, lower_row.activ[2], tail_y + 0.25,
+                        well=False)
+    upper_row, upper_sense, upper_z = pair_row(cell, tail_y + 0.95, ROW_PLAN)
+
+    # sources to the tail tie between the rows
+    tail_xs = []
+    for row in (lower_row, upper_row):
+        for strip in row.sources:
+            x = centre_x(strip)
+            start = strip[3] - 0.2 if row is lower_row else strip[1] + 0.2
+            kit.via(cell, "Metal1", "Metal2", square(x, start))
+            wire(cell, "Metal2", x, start, x, tail_y)
+            tail_xs.append(x)
+    for x in sorted(set(tail_xs)):
+        stack(cell, x, tail_y, top="Metal3")
+    level(cell, tail_y, [], taps=tail_xs)
+
+    # drains of the lower row down, of the upper row up
+    a_low = [drop(cell, strip, pair_x_low) for strip, unit in zip(lower_row.drains, complement)
+             if unit == "A"]
+    b_low = [drop(cell, strip, pair_z_low) for strip, unit in zip(lower_row.drains, complement)
+             if unit == "B"]
+    pair_top = upper_row.activ[3]
+    pair_z_high, pair_x_high, tail_high = pair_top + 0.95, pair_top + 1.65, pair_top + 2.35
+    a_high = [drop(cell, strip, pair_x_high) for strip, unit in zip(upper_row.drains, ROW_PLAN)
+              if unit == "A"]
+    b_high = [drop(cell, strip, pair_z_high) for strip, unit in zip(upper_row.drains, ROW_PLAN)
+              if unit == "B"]
+
+    # cascode sources rise in source columns of the lower row, where no drain stub runs
+    free = [centre_x(strip) for strip in lower_row.sources]
+    for device, target, xs in ((xmcp[0], pair_x_low, a_low), (xmcp[1], pair_z_low, b_low)):
+        activ = device.activ
+        for x in [c for c in free if activ[0] + 1 < c < activ[2] - 1][::2]:
+            kit.via(cell, "Metal1", "Metal2", square(x, kit.centre(ties[0])[1]))
+            wire(cell, "Metal2", x, kit.centre(ties[0])[1], x, target)
+            xs.append(x)
+
+    # drains and tail joined over the rows
+    x_risers = (-12.0, -2.0, 8.0)
+    z_risers = (-8.0, 2.0, 12.0)
+    tail_risers = (-5.0, 5.0)
+    name(cell, "pair_x", "Metal3", level(cell, pair_x_low, a_low, taps=x_risers))
+    name(cell, "pair_z", "Metal3", level(cell, pair_z_low, b_low, taps=z_risers))
+    level(cell, pair_x_high, a_high, taps=x_risers)
+    level(cell, pair_z_high, b_high, taps=z_risers)
+    for x in x_risers:
+        riser(cell, x, pair_x_low, pair_x_high, (pair_x_low, pair_x_high))
+    for x in z_risers:
+        riser(cell, x, pair_z_low, pair_z_high, (pair_z_low, pair_z_high))
+    for x in tail_risers:
+        riser(cell, x, tail_y, tail_high, (tail_y, tail_high))
+
+    # gates: sense on the right, Z on the left
+    for net, bars in (("sense", (lower_sense, upper_sense)), ("Z", (lower_z, upper_z))):
+        x = COLUMNS[net]
+        for bar in bars:
+            kit.rect(cell, "Metal1", min(bar[0], x - 0.15), bar[1], max(bar[2], x + 0.15), bar[3])
+            kit.via(cell, "Metal1", "Metal2", square(x, kit.centre(bar)[1]))
+        points[net] = wire(cell, "Metal2", x, kit.centre(bars[0])[1], x, kit.centre(bars[1])[1])
+    name(cell, "sense", "Metal2", points["sense"])
+
+    # tail well
+    kit.rect(cell, "NWell", lower_row.activ[0] - ENCLOSURE, lower_row.activ[1] - ENCLOSURE,
+             lower_row.activ[2] + ENCLOSURE, pair_top + ENCLOSURE)
+    name(cell, "tail", "Metal1", tail_tie)
+
+    # TAIL SOURCE
+    y = pair_top + ENCLOSURE + WELL_SPACE + ENCLOSURE
+    xmt = Mos(cell, "pmos", 215, 1, 20, -width("pmos", 215, 1, 20) / 2, y)
+    xs = [drop(cell, strip, tail_high) for strip in xmt.drains]
+    level(cell, tail_high, xs, taps=tail_risers)
+    points["IB"] = (COLUMNS["IB"], xmt.extend_bar(COLUMNS["IB"]))
+    stack(cell, *points["IB"])
+    activ = xmt.activ
+    vdd = kit.ntap(cell, activ[0], activ[3] + TIE, activ[2], activ[3] + TIE + 0.5, well=False)
+    to_rail(cell, xmt.sources, vdd)
+    kit.rect(cell, "NWell", activ[0] - ENCLOSURE, activ[1] - ENCLOSURE, activ[2] + ENCLOSURE,
+             vdd[3] + 0.05 + ENCLOSURE)
+    kit.rect(cell, "Metal1", COLUMNS["VDD_left"] - 0.2, vdd[1], vdd[2], vdd[3])
+    points["vdd"] = vdd
+    points["top"] = vdd[3] + 0.05 + ENCLOSURE
+    return points
+
+
+# OUTPUT STAGE AND W COPY
+def output(cell, rail, centre=30.27):
+    """XMNO/XMNOW and XMPO/XMPOW interdigitated A B B A, each cascode pair side by side between
+    them, and the class-AB replicas XMRN1 and XMRP1 beside the devices they copy."""
+    points = {}
+
+    # LOW SIDE
+    y = rail[3] + TIE
+    xmno = Mos(cell, "nmos", 18, 2, 8, centre - width("nmos", 18, 2, 8) / 2, y, gate="top")
+    to_rail(cell, xmno.sources, rail)
+    xmrn1 = Mos(cell, "nmos", 1.12, 2, 1, xmno.activ[2] + 0.8, y, gate="top")
+    xmrn1.diode()
+    to_rail(cell, xmrn1.sources, rail)
+    for device, net in ((xmno, "gate_n"), (xmrn1, "float_n_low")):
+        points[net] = (COLUMNS[net], device.extend_bar(COLUMNS[net]))
+        stack(cell, *points[net])
+
+    # LOW CASCODES
+    nx_y, nw_y = xmno.activ[3] + 1.1, xmno.activ[3] + 1.8
+    low_width = width("nmos", 4.5, 0.45, 1)
+    x0 = centre - low_width - 0.45
+    xmnc = [Mos(cell, "nmos", 4.5, 0.45, 1, x, nw_y + 0.85) for x in (x0, x0 + low_width + 0.9)]
+    join(cell, xmnc)
+    points["ncascode_out"] = (COLUMNS["ncascode_out"], xmnc[0].extend_bar(COLUMNS["ncascode_out"]))
+    stack(cell, *points["ncascode_out"])
+    nx = [drop(cell, strip, nx_y) for strip, unit in zip(xmno.drains, "ABBA") if unit == "A"]
+    nw = [drop(cell, strip, nw_y) for strip, unit in zip(xmno.drains, "ABBA") if unit == "B"]
+    nx.append(drop(cell, xmnc[0].sources[0], nx_y))
+    nw.append(drop(cell, xmnc[1].sources[0], nw_y))
+    name(cell, "source_nx", "Metal3", level(cell, nx_y, nx))
+    name(cell, "source_nw", "Metal3", level(cell, nw_y, nw))
+
+    # HIGH CASCODES
+    out_y = xmnc[0].activ[3] + 0.85
+    high_width = width("pmos", 18, 0.4, 4)
+    x0 = centre - high_width - 0.4
+    xmpc = [Mos(cell, "pmos", 18, 0.4, 4, x, out_y + 0.65) for x in (x0, x0 + high_width + 0.8)]
+    join(cell, xmpc)
+    points["pcascode"] = (COLUMNS["pcascode"], xmpc[0].extend_bar(COLUMNS["pcascode"]))
+    stack(cell, *points["pcascode"])
+    x_xs = [drop(cell, strip, out_y) for strip in xmpc[0].drains + xmnc[0].drains]
+    w_xs = [drop(cell, strip, out_y) for strip in xmpc[1].drains + xmnc[1].drains]
+    x_level = level(cell, out_y, x_xs, taps=[COLUMNS["X"]])
+    w_level = level(cell, out_y, w_xs, taps=[xmrn1.activ[2] + 0.2])
+    points["X"] = (COLUMNS["X"], out_y)
+    points["W"] = (w_level[2] - 0.5, w_level[1], w_level[2], w_level[3])
+    name(cell, "X", "Metal3", x_level)
+    source_bars = []
+    for device in xmpc:
+        top = device.activ[3]
+        bar = kit.rect(cell, "Metal1", device.sources[0][0], top + 0.2, device.sources[-1][2],
+                       top + 0.5)
+        to_rail(cell, device.sources, bar)
+        source_bars.append(bar)
+
+    # HIGH SIDE
+    px_y, pw_y = xmpc[0].activ[3] + 1.1, xmpc[0].activ[3] + 1.8
+    xmpo = Mos(cell, "pmos", 24, 0.8, 8, centre - width("pmos", 24, 0.8, 8) / 2, pw_y + 0.9)
+    xmrp1 = Mos(cell, "pmos", 1.5, 0.8, 1, xmpo.activ[2] + 0.8, pw_y + 0.9)
+    xmrp1.diode()
+    for device, net in ((xmpo, "gate_p"), (xmrp1, "float_p_high")):
+        points[net] = (COLUMNS[net], device.extend_bar(COLUMNS[net]))
+        stack(cell, *points[net])
+    px = [drop(cell, strip, px_y) for strip, unit in zip(xmpo.drains, "ABBA") if unit == "A"]
+    pw = [drop(cell, strip, pw_y) for strip, unit in zip(xmpo.drains, "ABBA") if unit == "B"]
+
+    # each cascode's source rises in its own source column farthest from XMPO's drain stubs
+    for device, bar, target, xs in ((xmpc[0], source_bars[0], px_y, px),
+                                    (xmpc[1], source_bars[1], pw_y, pw)):
+        x = max((centre_x(s) for s in device.sources),
+                key=lambda c: min(abs(c - centre_x(d)) for d in xmpo.drains))
+        kit.via(cell, "Metal1", "Metal2", square(x, kit.centre(bar)[1]))
+        wire(cell, "Metal2", x, kit.centre(bar)[1], x, target)
+        xs.append(x)
+    name(cell, "source_px", "Metal3", level(cell, px_y, px))
+    name(cell, "source_pw", "Metal3", level(cell, pw_y, pw))
+
+    # VDD RAIL AND WELL
+    top = xmpo.activ[3]
+    left = min(xmpc[0].activ[0], xmpo.activ[0])
+    vdd = kit.ntap(cell, left, top + TIE, xmrp1.activ[2], top + TIE + 0.5, well=False)
+    to_rail(cell, xmpo.sources + xmrp1.sources, vdd)
+    kit.rect(cell, "Metal1", vdd[0], vdd[1], COLUMNS["VDD_right"] + 0.15, vdd[3])
+    kit.rect(cell, "NWell", left - ENCLOSURE, xmpc[0].activ[1] - ENCLOSURE,
+             xmrp1.activ[2] + ENCLOSURE, vdd[3] + 0.05 + ENCLOSURE)
+    points["vdd"] = (COLUMNS["VDD_right"], kit.centre(vdd)[1])
+    stack(cell, *points["vdd"])
+    points["top"] = vdd[3] + 0.05 + ENCLOSURE
+    return points
+
+
+# BIAS AND CLASS-AB CONTROL
+# A row of NMOS under the VSS rail and a row of PMOS above a VDD rail, with a channel between them.
+# Each current source stands under the device it feeds, so the stubs of a net keep to its own
+# columns. Levels count down from the NMOS row: ENB first, as only NMOS gates reach it, IB and EN
+# last, as only PMOS gates do, and gate_n above gate_p because the floating pair's stubs cross.
+LEVELS = {
+    "ENB": 0,
+    "pair_cascode": 1, "mirror": 1, "ncascode_out": 1, "float_p": 1, "float_n": 1,
+    "ncascode": 2, "nbias": 2, "float_p_high": 2,
+    "gate_n": 3,
+    "gate_p": 4,
+    "pcascode": 5, "float_n_low": 5,
+    "IB": 6,
+    "EN": 7,
+}
+
+# name, kind, w, l, ng, x, drain, source, gate
+BIAS_ROWS = [
+    ("XSB", "pmos", 0.5, 0.4, 1, -16.0, "IB", "VDD", "EN"),
+    ("XMB", "pmos", 13, 1, 4, -14.32, "IB", "VDD", "IB"),
+    ("XSPA", "nmos", 0.5, 0.45, 1, -7.7, "pair_cascode", "VSS", "ENB"),
+    ("XMDC", "nmos", 1.5, 4, 1, -5.97, "pair_cascode", "VSS", "pair_cascode"),
+    ("XMBC", "pmos", 3.9, 1, 1, -5.0, "pair_cascode", "VDD", "IB"),
+    ("XSNC", "nmos", 0.5, 0.45, 1, -0.7, "ncascode", "VSS", "ENB"),
+    ("XMDN", "nmos", 1.35, 4, 1, 1.03, "ncascode", "VSS", "ncascode"),
+    ("XMBN2", "pmos", 3.9, 1, 1, 2.0, "ncascode", "VDD", "IB"),
+    ("XSM", "nmos", 0.5, 0.45, 1, 6.3, "mirror", "VSS", "ENB"),
+    ("XSNO", "nmos", 0.5, 0.45, 1, 8.4, "ncascode_out", "VSS", "ENB"),
+    ("XMDO", "nmos", 0.49, 4, 1, 10.13, "ncascode_out", "VSS", "ncascode_out"),
+    ("XMBN3", "pmos", 3.9, 1, 1, 11.4, "ncascode_out", "VDD", "IB"),
+    ("XSNB", "nmos", 0.5, 0.45, 1, 15.6, "nbias", "VSS", "ENB"),
+    ("XMNB", "nmos", 8.4, 4, 2, 17.33, "nbias", "VSS", "nbias"),
+    ("XMBN", "pmos", 6.5, 1, 2, 20.0, "nbias", "VDD", "IB"),
+    ("XMBP", "nmos", 5, 4, 1, 27.0, "pcascode", "VSS", "nbias"),
+    ("XMDP", "pmos", 2.1, 4, 1, 27.0, "pcascode", "VDD", "pcascode"),
+    ("XSPC", "pmos", 0.5, 0.4, 1, 32.28, "pcascode", "VDD", "EN"),
+    ("XMBFP", "nmos", 5, 4, 1, 34.0, "float_p", "VSS", "nbias"),
+    ("XSFP", "pmos", 0.5, 0.4, 1, 34.0, "float_p", "VDD", "EN"),
+    ("XMRP2", "pmos", 1.8, 2, 1, 35.68, "float_p", "float_p_high", "float_p"),
+    ("XMFK", "nmos", 10, 4, 2, 39.3, "gate_n", "VSS", "nbias"),
+    ("XSGN", "nmos", 0.5, 0.45, 1, 48.96, "gate_n", "VSS", "ENB"),
+    ("XMFN", "nmos", 0.5, 4, 1, 50.69, "gate_p", "gate_n", "float_n"),
+    ("XMFP", "pmos", 1.8, 2, 1, 38.96, "gate_n", "gate_p", "float_p"),
+    ("XSGP", "pmos", 0.5, 0.4, 1, 42.24, "gate_p", "VDD", "EN"),
+    ("XMFS", "pmos", 7.8, 1, 2, 43.92, "gate_p", "VDD", "IB"),
+    ("XMRN2", "nmos", 0.5, 4, 1, 55.97, "float_n", "float_n_low", "float_n"),
+    ("XSFN", "nmos", 0.5, 0.45, 1, 61.25, "float_n", "VSS", "ENB"),
+    ("XMBFN", "pmos", 3.9, 1, 1, 57.5, "float_n", "VDD", "IB"),
+]
+
+
+def bias(cell, rail):
+    """The bias branches, the floating pair and the clamps. Returns each net's level height, the
+    stubs on each level and the VDD rail."""
+    nmos_bottom = rail[1] - TIE - 5.0
+    heights = {net: nmos_bottom - 1.1 - 0.7 * index for net, index in LEVELS.items()}
+    pmos_top = heights["EN"] - 0.9
+    spans = {net: [] for net in LEVELS}
+    devices = {}
+    for label, kind, w, l, ng, x, drain, source, gate in BIAS_ROWS:
+        if kind == "nmos":
+            device = Mos(cell, kind, w, l, ng, x, nmos_bottom, gate="bottom")
+        else:
+            device = Mos(cell, kind, w, l, ng, x, 0, gate="top", top=pmos_top)
+        devices[label] = device
+        if drain == gate:
+            device.diode()
+        spans[drain] += [drop(cell, strip, heights[drain]) for strip in device.drains]
+        if source in LEVELS:
+            spans[source] += [drop(cell, strip, heights[source]) for strip in device.sources]
+        if gate in ("EN", "ENB"):
+            point = device.gate_point(centre_x(device.sources[0]))
+            spans[gate].append(gate_drop(cell, point, heights[gate]))
+        elif gate == "IB" and drain != gate:
+            spans[gate].append(gate_drop(cell, device.gate_point(), heights[gate]))
+
+    # SHARED GATE BARS
+    for members in (("XMNB", "XMBP", "XMBFP", "XMFK"), ("XMFN", "XMRN2"), ("XMRP2", "XMFP")):
+        join(cell, [devices[label] for label in members])
+    name(cell, "nbias", "Metal1", devices["XMNB"].bar)
+    name(cell, "float_n", "Metal1", devices["XMRN2"].bar)
+    name(cell, "float_p", "Metal1", devices["XMRP2"].bar)
+
+    # RAILS
+    pmos = [d for d in devices.values() if d.side == "top"]
+    pmos_bottom = min(d.activ[1] for d in pmos)
+    left = min(d.activ[0] for d in pmos)
+    right = max(d.activ[2] for d in pmos)
+    vdd = kit.ntap(cell, left, pmos_bottom - TIE - 0.5, right, pmos_bottom - TIE, well=False)
+    kit.rect(cell, "Metal1", COLUMNS["VDD_left"] - 0.2, vdd[1], vdd[2], vdd[3])
+    for label, *_, source, gate in BIAS_ROWS:
+        if source in ("VDD", "VSS"):
+            to_rail(cell, devices[label].sources, vdd if source == "VDD" else rail)
+    kit.rect(cell, "NWell", left - ENCLOSURE, vdd[1] - 0.05 - ENCLOSURE, right + ENCLOSURE,
+             pmos_top + ENCLOSURE)
+
+    # The PMOS stand closer than pSD.b allows between their own implants, so one pSD covers the row.
+    kit.rect(cell, "pSD", left - 0.18, pmos_bottom - 0.4, right + 0.18, pmos_top + 0.4)
+    return heights, spans, vdd
+
+
+# PASSIVES
+def passives(cell, rail):
+    """XRS between the sense line and X, XCAB above the output stage, XCC and XRC beside it."""
+    points = {}
+
+    # SENSE RESISTOR
+    low, high = kit.rppd(2, 1).place(cell, (16.2, 40.0))["ends"]
+    kit.rect(cell, "Metal1", COLUMNS["sense"] - 0.15, high[1], high[2], high[3])
+    kit.via(cell, "Metal1", "Metal2", square(COLUMNS["sense"], kit.centre(high)[1]))
+    points["X"] = (COLUMNS["X"], kit.centre(low)[1])
+    stack(cell, *points["X"])
+
+    # GATE LINK
+    # gate_p reaches the top plate through a TopMetal1 tab over its own Metal5 island below the
+    # bottom plate, which is gate_n.
+    link = kit.cmim(48, 48).place(cell, (19.8, 26.8))
+    plate = link["bottom"][0]
+    points["gate_n"] = (COLUMNS["gate_n"], plate[1] + 0.5)
+    kit.via(cell, "Metal4", "Metal5", square(*points["gate_n"]))
+    kit.rect(cell, "Metal5", COLUMNS["gate_n"] - WIRE / 2, plate[1] + 0.1, plate[0] + 0.3,
+             plate[1] + 0.9)
+    points["gate_p"] = (COLUMNS["gate_p"], plate[1] - 1.7)
+    island = (link["top"][0][0] + 0.82, points["gate_p"][1])
+    wire(cell, "Metal4", COLUMNS["gate_p"], island[1], island[0], island[1])
+    kit.via(cell, "Metal4", "TopMetal1", square(*island, half=0.35))
+    kit.rect(cell, "TopMetal1", link["top"][0][0], island[1] - 0.82, link["top"][0][0] + 1.64,
+             link["top"][0][1] + 1.0)
+    name(cell, "gate_p", "TopMetal1", link["top"][0])
+
+    # COMPENSATION
+    # XCC's bottom plate sits on the VSS rail; comp leaves its top plate by a TopMetal1 tab to the
+    # left, low enough to keep TM1.b from the gate link's top plate.
+    hold = kit.cmim(24, 24).place(cell, (47.2, rail[3] + 0.05))
+    plate = hold["bottom"][0]
+    for index in range(9):
+        x = plate[0] + 1.0 + index * (plate[2] - plate[0] - 2.0) / 8
+        kit.via(cell, "Metal1", "Metal5", square(x, kit.centre(rail)[1]))
+    low, high = kit.rppd(1, 6).place(cell, (COLUMNS["float_n_low"], 25.0))["ends"]
+    kit.via(cell, "Metal1", "Metal5", square(kit.centre(high)[0], kit.centre(high)[1]))
+    plate_top = hold["top"][0][3]
+    comp = (kit.centre(low)[0], plate_top - 0.82)
+    kit.via(cell, "Metal1", "TopMetal1", square(*comp, half=0.35))
+    kit.rect(cell, "Metal1", comp[0] - 0.3, comp[1], comp[0] + 0.3, low[3])
+    kit.rect(cell, "TopMetal1", comp[0] - 0.82, plate_top - 1.64, hold["top"][0][0] + 0.5,
+             plate_top)
+    name(cell, "comp", "TopMetal1", hold["top"][0])
+    return points
+
+
+# CELL
+def draw():
+    cell = gdstk.Cell("hs_ccii")
+    rail = kit.ptap(cell, COLUMNS["VDD_left"] - 0.2, 0.0, 72.0, 0.6)
+    upper_left = amplifier(cell, rail)
+    lower_right = output(cell, rail)
+    plates = passives(cell, rail)
+    heights, spans, vdd = bias(cell, rail)
+
+    # RISERS FROM THE BIAS CHANNEL
+    # net: top of the riser and the levels it meets on the way
+    tops = {
+        "IB": (upper_left["IB"][1], ()),
+        "pair_cascode": (upper_left["pair_cascode"][1], ()),
+        "ncascode": (upper_left["ncascode"][1], ()),
+        "mirror": (upper_left["mirror_level"], (upper_left["mirror_level"],)),
+        "pcascode": (lower_right["pcascode"][1], ()),
+        "gate_n": (plates["gate_n"][1], (upper_left["gate_n_level"],)),
+        "gate_p": (plates["gate_p"][1], ()),
+        "ncascode_out": (lower_right["ncascode_out"][1], ()),
+        "float_n_low": (lower_right["float_n_low"][1], ()),
+        "float_p_high": (lower_right["float_p_high"][1], ()),
+    }
+    for net, (top, vias) in tops.items():
+        riser(cell, COLUMNS[net], heights[net], top, (heights[net],) + vias)
+    for net, y in heights.items():
+        taps = [COLUMNS[net]] if net in tops else []
+        if net in ("IB", "EN", "ENB"):
+            taps.append(EDGE)
+        box = level(cell, y, spans[net], taps=taps)
+        name(cell, net, "Metal3", box)
+        if net in ("IB", "EN", "ENB"):
+            kit.port(cell, net, "Metal3", (EDGE - WIRE / 2, box[1], EDGE + 0.5, box[3]))
+
+    # VDD AND X
+    for x, top in ((COLUMNS["VDD_left"], kit.centre(upper_left["vdd"])[1]),
+                   (COLUMNS["VDD_right"], lower_right["vdd"][1])):
+        riser(cell, x, kit.centre(vdd)[1], top)
+        stack(cell, x, kit.centre(vdd)[1])
+    stack(cell, COLUMNS["VDD_left"], kit.centre(upper_left["vdd"])[1])
+    riser(cell, COLUMNS["X"], lower_right["X"][1], plates["X"][1], (lower_right["X"][1],))
+
+    # THICK GATE OXIDE OVER EVERY DEVICE AND TIE
+    kit.rect(cell, "ThickGateOx", EDGE, vdd[1] - 1.0, 72.3, rail[3] + 0.35)
+    kit.rect(cell, "ThickGateOx", EDGE, rail[1], 15.7, upper_left["top"] + 0.3)
+    kit.rect(cell, "ThickGateOx", 15.7, rail[1], 43.9, lower_right["top"] + 0.05)
+
+    # PORTS
+    x = COLUMNS["X"]
+    kit.port(cell, "VDD", "Metal1", vdd)
+    kit.port(cell, "VSS", "Metal1", rail)
+    kit.port(cell, "Z", "Metal2", upper_left["Z"])
+    kit.port(cell, "X", "Metal3", (x - 0.15, lower_right["X"][1] - WIRE / 2, x + 0.45,
+                                   lower_right["X"][1] + WIRE / 2))
+    kit.port(cell, "W", "Metal3", lower_right["W"])
+    return cell

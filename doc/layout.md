@@ -86,7 +86,7 @@ notch) is left to the DRC. "None" means that no wide line of that kind has a nei
 | cell | LU.b farthest N+ (um) | Metal1 > 0.3 um | Metal2-5 > 0.39 um | Metal2-5 > 10 um | TopMetal2 > 5 um |
 |---|---|---|---|---|---|
 | hs_ota | | | | | |
-| hs_ccii | | | | | |
+| hs_ccii | 12.73 | 0.29 | 1.00 (Metal5) | 1.00 (Metal5) | no wide line |
 | hs_r12 | no N+ area | 1.72 | 5.40 (Metal2) | no wide line | no wide line |
 | hs_cint | no N+ area | none | 3.00 (Metal5) | none (Metal5) | no wide line |
 
