@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before the circuits were built, each time by reviewers who had only the
 specification and the plan. They worked concrete cases through it by hand (headroom, range, stability and
 start-up at the worst corner, with real loads) and reported only faults that they could show. Nothing was
-simulated in either review. The table keeps the cases that held for the plan, the fix taken, and the bench
-that covers each one now; "Design review: findings and evidence" gives the figures those benches print.
+simulated in either review. A third review read the first cut's cells, benches and post scripts and made
+short runs at one corner each (rows R9 to R16). The table keeps the cases that held, the fix taken, and the
+bench that covers each one now; "Design review: findings and evidence" gives the figures those benches print.
 
 .. list-table::
    :header-rows: 1
@@ -102,11 +103,34 @@ that covers each one now; "Design review: findings and evidence" gives the figur
        carrier's peak current through R1 (about 56 uA at tt). The post prints the three margins and the worst
        as ccii_pm_deg.
      - loop bench (row ccii_stability), tests of the loop post
+   * - R12
+     - The code range's margins were lopsided before drawing, which only adds lag: lag_min 77.1 degrees at
+       ss_hot (2.9 of margin to 80) against lag_max 113.8 at ff_cold (13.8 to 100).
+     - Binding row
+     - The DAC unit current from 1.67 to 1.96 uA (the IREF diode's fingers 4.25 um against the 5 um unit), so
+       gm/C rises about 18 % at every code; the largest step stays 2.2 degrees.
+     - phase bench at every corner (rows phase_reach_80, phase_reach_100, phase_step)
+   * - R13
+     - CI time is dominated by operating points: every code's op fails direct Newton and falls back to dynamic
+       gmin stepping, about 2 to 3.5 s a code, 64 codes a phase run and 30 mismatch samples.
+     - CI time
+     - Not fixed. The kit's compact models have no voltage limiting, so Newton from a zero start, and from
+       another code's converged point, diverges; .nodeset guesses (tails, every named net, a full wrnodev set)
+       and the usual options did not give a direct op at every code. The trials are in "Design failures".
+     - phase bench run time in CI (reported with each run)
    * - R14
      - On a fresh machine ``make check`` failed until the pinned Python packages were installed by hand.
      - Build
      - Every make target that runs Python installs requirements.txt first, and again whenever it changes.
      - ``make check``
+   * - R15
+     - Device comments stated old figures (hs_ccii's output devices at 11 uA, its zero at 180 MHz, hs_r12
+       citing a missing budget line) and budget C9 summed to 255 uA where its terms make 258.
+     - Documentation
+     - Every cell's comments read once against today's figures and corrected (output devices 24 uA, zero
+       near 115 MHz with the new compensation, the OTA unit at 0.98 uA a side, the DAC unit at 1.96 uA, hs_r12
+       citing budget M4); budget C9 corrected.
+     - reading of cells/ against doc/budget.md
    * - R16
      - Wake-up was resolved to whole carrier periods, so the 2 us printed at every corner was a bound rather
        than a figure.

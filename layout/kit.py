@@ -278,6 +278,20 @@ def _klayout_env():
     return env
 
 
+def _klayout(text, result, failure, **variables):
+    """Runs a KLayout script in batch mode with VARIABLES in its environment; it must write RESULT."""
+    env = _klayout_env()
+    env.update(variables)
+    with tempfile.NamedTemporaryFile("w", suffix=".py", delete=False) as script:
+        script.write(text)
+    try:
+        run = subprocess.run(["klayout", "-zz", "-r", script.name], env=env, capture_output=True, text=True)
+    finally:
+        os.unlink(script.name)
+    if run.returncode != 0 or not Path(result).exists():
+        raise RuntimeError(f"{failure}:\n{run.stdout}{run.stderr}")
+
+
 def _device_name(pcell, params):
     text = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
     name = f"{pcell}_{text}".replace(".", "p").replace("-", "m")
@@ -298,18 +312,9 @@ def device(pcell, **params):
     DEVICE_DIR.mkdir(parents=True, exist_ok=True)
     gds = DEVICE_DIR / f"{name}.gds"
     if not gds.exists():
-        env = _klayout_env()
-        env.update(HS_PCELL=pcell, HS_PARAMS=json.dumps(params), HS_NAME=name,
-                   HS_OUT=str(gds.with_suffix(".part.gds")))
-        with tempfile.NamedTemporaryFile("w", suffix=".py", delete=False) as script:
-            script.write(_KLAYOUT_SCRIPT)
-        try:
-            run = subprocess.run(["klayout", "-zz", "-r", script.name], env=env,
-                                 capture_output=True, text=True)
-        finally:
-            os.unlink(script.name)
-        if run.returncode != 0 or not gds.with_suffix(".part.gds").exists():
-            raise RuntimeError(f"KLayout failed on {pcell} {params}:\n{run.stdout}{run.stderr}")
+        _klayout(_KLAYOUT_SCRIPT, gds.with_suffix(".part.gds"), f"KLayout failed on {pcell} {params}",
+                 HS_PCELL=pcell, HS_PARAMS=json.dumps(params), HS_NAME=name,
+                 HS_OUT=str(gds.with_suffix(".part.gds")))
         os.replace(gds.with_suffix(".part.gds"), gds)
     library = gdstk.read_gds(str(gds))
     cell = library.top_level()[0]
@@ -604,16 +609,6 @@ def png(gds, target=None, size=400):
     gds = Path(gds)
     target = Path(target) if target else DOC_DIR / f"layout_{gds.stem}.png"
     target.parent.mkdir(parents=True, exist_ok=True)
-    env = _klayout_env()
-    env.update(HS_GDS=str(gds), HS_PNG=str(target), HS_SIZE=str(size),
-               HS_LYP=str(Path(env["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"))
-    with tempfile.NamedTemporaryFile("w", suffix=".py", delete=False) as script:
-        script.write(_PNG_SCRIPT)
-    try:
-        run = subprocess.run(["klayout", "-zz", "-r", script.name], env=env,
-                             capture_output=True, text=True)
-    finally:
-        os.unlink(script.name)
-    if run.returncode != 0 or not target.exists():
-        raise RuntimeError(f"KLayout could not render {gds}:\n{run.stdout}{run.stderr}")
+    _klayout(_PNG_SCRIPT, target, f"KLayout could not render {gds}", HS_GDS=str(gds), HS_PNG=str(target),
+             HS_SIZE=str(size), HS_LYP=str(Path(_klayout_env()["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"))
     return target

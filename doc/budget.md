@@ -131,8 +131,8 @@ C7. Output and copy devices 24 uA quiescent (replicas XMRN1 and XMRP1 at 1/8, ea
     bench at tt gave a largest gain error of 0.594 dB (limit 0.6); at four times the area 0.381 dB.
 C8. Output cascodes: PMOS 18/0.4 um, NMOS 4.5/0.45 um. W output resistance 23.4 Mohm and copy-drain
     capacitance 18 fF (ccii_block, tt) against R2 = 3.2 kohm and 0.2 pF.
-C9. VDD current: 10 (IB) + 171 (tail) + 5 (nbias) + 5 x 3 (lines) + 6 (class-AB) + 2 x 24 (X and W)
-    = 255 uA; 259.8 uA simulated at tt, 265.5 uA at ff_hot (ccii_block). The macro stays at 1.74 mW at tt
+C9. VDD current: 10 (IB) + 171 (tail) + 5 (nbias) + 6 x 3 (lines) + 6 (class-AB) + 2 x 24 (X and W)
+    = 258 uA; 259.8 uA simulated at tt, 265.5 uA at ff_hot (ccii_block). The macro stays at 1.74 mW at tt
     (function bench) against 2 mW.
 C10. IB family: PMOS L = 1 um at gm/ID 8 (0.76 A/m), 1.3 um of width per uA.
 C11. nbias family: NMOS L = 4 um; the 5 uA diode is 8.4/4 um.
@@ -142,13 +142,18 @@ C13. Cascode lines from single long diodes at 3 uA: ncascode 1.05 V (NMOS 1.35/4
      (NMOS 0.49/4 um, output NMOS VDS about 0.5 V), pcascode VDD - 1.3 V (PMOS 2.1/4 um).
 C14. Sense resistor: one rppd 2/1 um, 164 ohm at tt; adds 10 uV of thermal noise at W. It stays the
      size that the macro's loop bench assumes for its probe current.
-C15. Compensation at gate_n: cap_cmim 21 x 21 um (660 fF) through rppd 1/6 um (1.6 kohm), a zero near
-     150 MHz. Above the zero the loop flattens at gm1 gm_out R1 R, so R, not C, sets the crossover at the
-     cold corners: with 2.4 kohm and 24 uA of quiescent current ss_cold crossed at 171 MHz with 53.6 deg.
-     Simulated 93 MHz with 74.2 deg at tt, 69.8 deg at ss_cold, 66.6 deg at ff_cold, 60.5 MHz at ss_hot
-     (ccii_block); loaded lag 0.72 deg at tt, 1.11 deg at ss_hot.
-C16. Gate coupling: cap_cmim 12 x 12 um (216 fF) from gate_p to gate_n; gate_p follows gate_n above
-     about 15 MHz (floating pair 20 uS), which removes the gate_p pole from the loop.
+C15. Compensation at gate_n: cap_cmim 24 x 24 um (0.87 pF) through rppd 1/6 um (1.6 kohm), a zero near
+     115 MHz. Above the zero the loop flattens at gm1 gm_out R1 R, so R, not C, sets the crossover at the
+     cold corners: with 2.4 kohm and 24 uA of quiescent current ss_cold crossed at 171 MHz with 53.6 deg, and
+     with 486 fF through 1.6 kohm at 140 MHz with 54.9 deg at ff_cold. Simulated at rest (ccii_block,
+     schematic): 94.8 MHz with 80.5 deg at tt, 58.7 MHz with 87.6 deg at ss_hot, 72.7 deg at ss_cold, 71.9 deg
+     at ff_cold, 81.3 deg at ff_hot; loaded lag 0.78 deg at tt, 1.16 deg at ss_hot. With 56 to 62 uA held in
+     R1 (the carrier's peak) the worst is 65.2 deg at ff_cold, sourcing.
+C16. Gate link: cap_cmim 48 x 48 um (3.5 pF) from gate_p to gate_n. The floating pair (about 20 uS) alone
+     moved gate_p by 0.66 of gate_n's swing, with a second harmonic of its own, at the carrier; the link
+     holds gate_p to gate_n from about 1 MHz up, so the two output gates swing together and the push-pull's
+     second-order term cancels. W-current THD in ccii_block: -61.3 dB at tt, -58.6 dB at ss_hot, -58.3 dB at
+     ff_hot, against -55.8, -53.3 and -52.1 dB with the 216 fF link.
 C17. Noise at W, 0.1 to 10 MHz, tt (.noise, schematic): 64.3 uV with the bench's R1 and R2
      (w_noise_uv, ccii_block), of which R1 and R2 give 39.4 uV. CCII share 50.7 uV against 45 uV, from the
      per-device .noise spectra integrated over the band: pair 2 x 22.4 uV, mirror 2 x 18.2 uV, output and

@@ -27,6 +27,16 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
   the enable; they steer the first Newton steps and hold no voltage. Run: a single-code operating point at
   ss_cold, then the phase bench at ss_cold with no failed point.
 
+- **Every operating point needs dynamic gmin stepping, about 2 s a code.** The phase deck's op fails direct
+  Newton at every code and corner. Cause: the kit's compact models (OSDI) carry no voltage limiting, so the first
+  Newton step from the all-zero start throws nodes fed by a current source into off devices (the bench's IREF
+  diode, the pair's tails) to absurd voltages and the next evaluation returns NaN. A .nodeset on the tails let
+  the OTA alone converge directly; on the whole macro .nodesets of every named net, and even a full set written
+  by wrnodev from the converged point of code 0, let only that same code converge directly (code 37 at tt and
+  every code at ss_cold still fell back). Options tried without gain: noopiter, gminfactor 3 and 100, KLU, gmin
+  1e-10, an `alter` of the code sources in place of alterparam and reset. Not fixed: each code still pays for
+  gmin stepping. Runs: single-code op decks at every corner, eight-code AC decks at tt.
+
 ## hs_ota, hs_dac, hs_bias
 
 - **Cascode in triode with a fixed cascode bias.** At ff_hot, code 0, the wide-swing cascode M5 had 0.145 V
@@ -40,6 +50,20 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
 - **Thin phase margin at ss_hot.** With 1.58 uA units the code-63 lag at ss_hot left 4.7 degrees to the
   80-degree limit. Fix: six whole unit fingers in the IREF diode, so a unit carries 1.667 uA; 6.3 degrees.
   Run: ota_block at ss_hot.
+
+- **Code range off centre: 2.9 degrees of margin at ss_hot, 13.8 at ff_cold.** lag_min 77.1 degrees at ss_hot
+  against 80, lag_max 113.8 at ff_cold against 100, and drawing only adds lag. Fix: the IREF diode's six fingers
+  from 5 to 4.25 um against the DAC's 5 um unit, so a unit carries 1.96 uA instead of 1.67 uA (gm/C up about
+  18 %), with IBC and IBB drawn as copies of the diode so the CCII and buffer keep 10 uA. lag_min 72.0 at ss_hot,
+  lag_max 108.3 at ff_cold, largest step 2.20 degrees (phase bench, schematic). C stayed 40 pF, because a smaller
+  capacitor raises the OTA's share of the output noise, while the extra tail current costs 0.09 mW.
+- **Drawn OTA shorted top_in to top_out.** LVS found 5 PMOS against 6: an XM6 source line on Metal2 crossed an
+  XM3/XM4 drain line. Fix: each cascode's sources joined in Metal1 and lifted at one column. Run: signoff run of
+  the hs_ota configuration.
+- **Sixteen dummies on an unnamed net.** LVS passed, because it drops shorted dummies, but the extracted netlist
+  held the bottom dummy row on a floating net: its Metal1 bar stopped short of the end dummies. Fix: one bar across
+  the whole row to VSS. LVS alone does not catch a floating dummy, so the extracted netlist's net names are read
+  after each change. Run: signoff run of the hs_ota configuration.
 
 ## hs_ccii
 
@@ -82,6 +106,25 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
   gain counts twice, came from PMOS 6/0.4 um and NMOS 4.5/1 um output devices. Fix: four times the area at the
   same W/L, 0.381 dB. Run: phase bench with 30 samples at tt.
 
+- **THD -48.7 dB at ss_hot and ff_hot, 2.7 dB inside the row, and second-order.** A transient at ss_hot, code 0,
+  split the harmonics by node: Z clean (HD2 -71 dB re OUT), X carrying HD2 at -58 dB re OUT, W and OUT at -49 dB.
+  The follower's error at X came from gate_p, which the floating pair moved by only 0.66 of gate_n's swing and with
+  a second harmonic of -16 dB of its own, so gate_n had to carry the correction through a loop gain of about 30 at
+  2 MHz. More quiescent current (36 uA) and twice the floating-pair current changed THD by less than 1 dB, and a
+  smaller compensation capacitor (486 fF) gained 2 dB but left 54.9 degrees at ff_cold. Fix: the gate link XCAB
+  from 216 fF to 3.5 pF, which holds gate_p to gate_n from about 1 MHz up, and the compensation from 660 to
+  870 fF. W-current THD in ccii_block -58.6 dB at ss_hot and -58.3 dB at ff_hot (was -53.3 and -52.1); the
+  follower's worst margin, at rest and at both peak currents, 65.2 degrees at ff_cold (was 58.9). The macro's
+  HD2 at code 0 fell to -60 dB at ss_hot and HD3 rose to -53 dB, where the loop gain at 3 MHz now sets it; thd bench
+  -52.6 dB at ss_hot and -52.5 dB at ff_hot with the drawn OTA, R12 and capacitor (6.5 dB of margin). Runs:
+  ccii_block and a code-0 transient of the macro at ss_hot and ff_hot, then the thd bench at both.
+- **Extracted CCII margin 6 to 9 degrees above the schematic's.** Magic writes every transistor with pre_layout=0,
+  which drops the model's gate overlap and fringe capacitance, and the extraction does not add it back (the pair
+  XMP1 accounts for about 7 degrees, its cascode XMCP1 for about 3). The same netlist with pre_layout=1 forced,
+  which counts that capacitance twice, still gives 75.6, 82.7 and 67.8 degrees at tt, ss_hot and ff_cold against
+  the 55 degree row. Not changed: the sign-off's extraction is what the rows are judged on, and the schematic's
+  figures stand beside the extracted ones in the results. Run: the hs_ccii configuration's bench, device by device.
+
 ## hs_buf
 
 - **Feedforward capacitor from INP to the error amplifier's output.** Both loops crossed near 53 MHz with
@@ -108,6 +151,13 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
 - **Wake-up from 1 to 2 us at tt** with the lower-noise buffer: the second carrier period after enable is still
   6 to 8 degrees and 1 dB off. The cause is not found; the row (5 us) is met. Run: wakeup bench at tt with the old
   and the new buffer.
+
+## hs_r12, hs_cint
+
+- **cap_cmim plates too large for the kit.** DRC on hs_cint gave four MIM.g errors (at most 5625 um2 of MIM a
+  device) on 81.6 um plates. Fix: nine 54.4 um plates, the same area. The next run gave 24 TM1.b errors, because
+  the top plates of abutted PCells stood 1.42 um apart. Fix: 0.8 um more pitch, with the Metal5 drawn as one sheet.
+  Run: signoff run of the hs_cint configuration, then a pass.
 
 ## hs_ls, hs_pd
 

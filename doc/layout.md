@@ -71,6 +71,40 @@ first planned. The kit's DRC allows at most 5625 um2 of MIM in one device (MIM.g
 | Z | Metal3 | top edge, centre |
 | VSS | Metal1 | bottom side of the ring |
 
+## hs_ota
+
+The cell is 97.3 x 59.7 um. The pair is an array of 11 rows, each one 16-finger nmosHV of 0.95/4 um units.
+A unit is a P finger and an N finger on either side of their own tail, and units alternate P N and N P along
+a row. The slice plan is point-symmetric about the array's centre, so every slice of two units or more has
+its centroid there for both halves; the one-unit slice (T0) and one base unit take the two places beside
+the centre.
+
+- A dummy row above and below the array and a two-finger dummy at each row end, all on VSS, and a p+ ring
+  around it. Every dummy is tied to the ring by a Metal1 bar across its row.
+- Each tail (TB, T0 to T5) runs on its own Metal3 track and Metal2 line to the left edge.
+- Alternate rows swap the sides of their P and N drain buses, which brought the P to N coupling from 84 fF
+  to 48 fF in the extraction.
+- The mirror sits above the pair: XM3 and XM4 common-centroid (ABBAABBA) with the two power-down clamps in
+  one VDD well, XM5 and XM6 side by side, each in its own well tied to its source.
+- mirror, top_in and top_out carry text labels, so the extracted netlist keeps their names for the probes.
+
+## hs_ccii
+
+The cell is 89.5 x 93.7 um, with the error amplifier in the left column and the output stage in the right.
+
+- The pair XMP1/XMP2 is two rows of 36 fingers of 6.34 um in one well on the tail, tied between the rows.
+  The first row's drains run ABBA four times then AB, and the second row is the complement, so the two
+  centroids coincide. The pair cascodes, the mirror cascodes and the mirror halves stand side by side below.
+- The output devices and their W copies are interdigitated ABBA (XMNO with XMNOW, XMPO with XMPOW), the
+  output cascodes side by side, and the class-AB replicas XMRN1 and XMRP1 beside the devices they copy.
+  XMRN2 and XMRP2 sit beside the floating pair XMFN and XMFP.
+- XCAB (3.5 pF) sits above the output stage and XCC beside it on the VSS rail, with XRC under XCAB's edge
+  and the sense resistor XRS between sense and X.
+- sense, gate_n, gate_p and the other inner nets carry text labels for the benches' probes.
+
+Finger counts differ from the schematic where the drawing needed it (XMT 20, the mirror 8, and so on);
+total width and length are the schematic's, and LVS merges the fingers.
+
 ## Rule measures
 
 Two of the kit's rules are also measured by the drawing script on the drawn polygons:
@@ -85,21 +119,37 @@ notch) is left to the DRC. "None" means that no wide line of that kind has a nei
 
 | cell | LU.b farthest N+ (um) | Metal1 > 0.3 um | Metal2-5 > 0.39 um | Metal2-5 > 10 um | TopMetal2 > 5 um |
 |---|---|---|---|---|---|
-| hs_ota | | | | | |
+| hs_ota | 16.10 | 0.72 | none | none | no wide line |
 | hs_ccii | 12.73 | 0.29 | 1.00 (Metal5) | 1.00 (Metal5) | no wide line |
 | hs_r12 | no N+ area | 1.72 | 5.40 (Metal2) | no wide line | no wide line |
 | hs_cint | no N+ area | none | 3.00 (Metal5) | none (Metal5) | no wide line |
 
-## Sign-off of the passive cells
+## Sign-off of the drawn cells
 
-Each passive cell has its own configuration of kind analog with one row from its own testbench, judged on
+Each drawn cell has its own configuration of kind analog with one row from its own testbench, judged on
 the extracted netlist at tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C, wcs) and ff_cold (3.6 V, -40 C, bcs).
+The OTA's and the CCII's benches feed the cell from the bench's own transistors and rppd units, so each
+configuration holds the drawn cell alone.
 
 | cell | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
+| hs_ota | gm at code 63 over gm at code 0 | 3.45 to 3.60 | 3.506 | 3.499 | 3.510 |
+| hs_ccii | follower loop phase margin at rest | at least 55 deg | 86.8 | 91.2 | 80.5 |
 | hs_r12 | R2/R1 at 1 MHz | 1.99 to 2.01 | 2.000 (R1 1.599 kohm) | 2.000 (1.787 kohm) | 2.000 (1.431 kohm) |
 | hs_cint | C at 1 MHz | 35 to 45 pF | 40.13 | 44.14 | 36.13 |
 
 The capacitance limits allow the kit's 10 % MIM spread at the wcs and bcs corners. The ratio is exact
-because no mismatch is simulated. Both cells pass DRC and LVS, with 20.8 fF (hs_r12) and 101.5 fF (hs_cint)
-of extracted wiring.
+because no mismatch is simulated. Every cell passes DRC and LVS. Extracted wiring: hs_ota 450.5 fF, hs_ccii
+460.0 fF, hs_r12 20.8 fF, hs_cint 101.5 fF.
+
+## Extraction
+
+The extracted netlists are capacitance only. Magic writes every transistor with pre_layout=0, which in the
+kit's model cards drops the allowance for gate overlap and fringe capacitance that the schematic carries,
+and the extraction does not add it back. The extracted core is therefore somewhat lighter on its gates than
+the schematic. On hs_ccii's own bench the follower's margin reads 6 to 9 degrees higher extracted than on
+the schematic (80.5 against 71.9 degrees at ff_cold), mostly from the pair XMP1 (about 7 degrees) and its
+cascode XMCP1 (about 3). The same netlist with pre_layout=1 forced on every transistor, which counts that
+capacitance twice, still gives 75.6, 82.7 and 67.8 degrees at tt, ss_hot and ff_cold. The macro's rows are
+judged on the extracted netlists as the sign-off makes them; where the schematic's figure is worse, the
+results table gives it beside the extracted one.
