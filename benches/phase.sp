@@ -20,6 +20,8 @@ Brun level_run 0 v = v(xdut.run) * v(unit)
 Bvdd level_vdd 0 v = v(vdd) * v(unit)
 
 .control
+* Every plot holds all the circuit's vectors, about 90 MB a code with the extracted core, so each is dropped
+* once it is written.
 set appendwrite
 let code = 0
 while code < 64
@@ -29,6 +31,7 @@ while code < 64
   let response = v(out) / v(src)
   wrdata phase_codes.txt response
   wrdata phase_bits.txt v(level_d0) v(level_d1) v(level_d2) v(level_d3) v(level_d4) v(level_d5) v(level_run) v(level_vdd)
+  destroy all
   let code = code + 1
 end
 .endc
