@@ -5,11 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MACRO_BENCHES := thd phase loop noise function wakeup pd
 BLOCK_BENCHES := ota_block ccii_block buf_block ls_block pd_block
 PACKAGES := build/packages.stamp
+CORES ?= 3
+CROSSINGS := ss_cold,ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+MACRO_CROSSINGS := ff_hot_3v0,ss_bcs_hot,ff_wcs_hot
+THD_WORST := ff_hot
 
-.PHONY: check test tables layout typical corners mc blocks signoff clean
+.PHONY: check test tables layout extract typical corners mc blocks crossings signoff clean
 
 # Tests, tables, the drawn core and the whole sign-off, as CI runs them
-check: test tables layout signoff
+check: test tables extract signoff
 
 # The pinned Python packages, installed again only when requirements.txt changes
 $(PACKAGES): requirements.txt
@@ -26,24 +30,45 @@ tables: $(PACKAGES)
 layout: $(PACKAGES)
 	$(PYTHON) -m layout.draw
 
+# The drawn VDCC's extracted netlists with their parallel fingers merged, which the macro benches simulate
+extract: $(PACKAGES) layout
+	for cell in hs_ota hs_ccii; do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) -m hakea.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 # The whole shifter at transistor level, typical corner
-typical: $(PACKAGES) layout
+typical: $(PACKAGES) extract
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
 
 # Every macro bench at every corner, without mismatch
-corners: $(PACKAGES) layout
+corners: $(PACKAGES) extract
 	for bench in $(MACRO_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
-# The mismatch rows: phase bench, 30 fixed-seed samples at typical
-mc: $(PACKAGES) layout
-	$(SIGNOFF) sim $(CONFIG) phase --corner tt --samples 30
+# The mismatch rows, phase bench, 30 fixed-seed samples at typical, and the mismatch records of
+# benches/mc.toml: function bench, 30 samples at typical, thd bench, 10 at typical and 10 at the worst THD corner
+mc: $(PACKAGES) extract
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) phase --corner tt --samples 30 -j $(CORES) --out build/mc/phase || status=1; \
+	$(SIGNOFF) sim benches/mc.toml function --corner tt --samples 30 -j $(CORES) --out build/mc/function || status=1; \
+	$(SIGNOFF) sim benches/mc.toml thd --corner tt,$(THD_WORST) --samples 10 -j $(CORES) --out build/mc/thd || status=1; \
+	exit $$status
 
 # Each block's own bench at every corner
-blocks: $(PACKAGES) layout
+blocks: $(PACKAGES) extract
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
+# Each block's shortest bench at every crossing of the ranges in benches/crossings.toml, and the thd, phase
+# and loop benches at the fast-hot crossing at 3.0 V and the hot passive-against-transistor crossings. Run
+# once outside CI, so the configuration stays out of signoff/.
+crossings: $(PACKAGES) extract
+	status=0; \
+	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/blocks || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml thd phase loop --corner $(MACRO_CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/macro || status=1; \
+	exit $$status
+
 # Every configuration in signoff/, each to the end even when one fails
-signoff: $(PACKAGES) layout
+signoff: $(PACKAGES) extract
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:

@@ -21,6 +21,15 @@ IN --+-- P [hs_ota: 7 pair slices, one cascoded mirror] Z --+-- [hs_cint 40 pF] 
 EN, VDDD, VREF --[hs_pd]--> run/run_b to every block; Z and OUT held at VREF while powered down
 ```
 
+The core (hs_ota, hs_ccii, hs_r12 and hs_cint) is drawn by the layout script in layout/ and passes the kit's
+DRC and LVS; the sign-off simulates its extracted netlists (capacitance only) in every macro bench, with the
+rest of the macro as schematics. doc/layout.md describes the drawing and its matching.
+
+| hs_ota | hs_ccii | hs_r12 | hs_cint |
+|---|---|---|---|
+| ![hs_ota](doc/layout_hs_ota.png) | ![hs_ccii](doc/layout_hs_ccii.png) | ![hs_r12](doc/layout_hs_r12.png) | ![hs_cint](doc/layout_hs_cint.png) |
+| 97.3 x 59.7 um: seven pair slices common-centroid in a dummy ring, cascoded mirror | 89.5 x 93.7 um: common-centroid pair, output and W copy interdigitated, 3.5 pF gate link | R2A R1 R2B between end dummies | nine 4.4 pF cap_cmim plates, top plate on Z |
+
 ## Pins
 
 | pin | level | function |
@@ -74,14 +83,16 @@ Every row is judged on the schematic. No block is drawn yet, so no figure comes 
 ## Use
 
     make typical    # the whole shifter at transistor level, typical corner (function bench)
-    make check      # the tests, the gm/ID tables and the whole sign-off, as CI runs them
+    make check      # the tests, the gm/ID tables, the layout and the whole sign-off, as CI runs them
 
-`make corners`, `make mc` and `make blocks` run the macro benches at every corner, the mismatch samples and
-each block's own bench. `make tables` writes the gm/ID tables to build/tables/, and
+`make layout` draws the core into build/gds/ and doc/layout_CELL.png. `make corners`, `make mc`,
+`make crossings` and `make blocks` run the macro benches at every corner, the mismatch records, the crossings
+of the ranges and each block's own bench (doc/corners.md has their results). `make tables` writes the gm/ID tables to build/tables/, and
 `python3 -m hakea.budget` prints the table figures that "Budgets" quotes.
 
 The project needs ngspice (45 or later, with OSDI), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
-pip, GNU make and `signoff`, the sign-off command. The make targets install the packages pinned in
+pip, GNU make, KLayout (the kit's PCells draw the devices), Magic and Netgen (the sign-off's extraction and
+LVS), and `signoff`, the sign-off command. The make targets install the packages pinned in
 requirements.txt. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
@@ -90,8 +101,9 @@ that failed is on the pending list.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; hakea_shift.spice is the top |
-| benches/ | the ngspice decks of the specification's rows; benches/blocks/ the blocks' own benches |
+| benches/ | the ngspice decks of the specification's rows; benches/blocks/ the blocks' own benches; benches/cells/ the drawn cells' benches |
 | hakea/ | tables, measurements and the post scripts of the benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and its evidence, budgets, failures, layout |
+| layout/ | the layout script of the core: the kit's devices through KLayout, placed and wired with gdstk |
+| signoff/ | the sign-off configurations (the macro and each drawn cell), the locked limits and the pending list |
+| doc/ | design review and its evidence, budgets, failures, corners and mismatch, layout |
 | tests/ | pytest tests of the measurements; tests/faults/ the planted faults |
