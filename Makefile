@@ -54,9 +54,10 @@ mc: $(PACKAGES) extract
 	$(SIGNOFF) sim benches/mc.toml thd --corner tt,$(THD_WORST) --samples 10 -j $(CORES) --out build/mc/thd || status=1; \
 	exit $$status
 
-# Each block's own bench at every corner
+# Each block's own bench at every corner; ota_block reads device probes, so it runs on the schematic
 blocks: $(PACKAGES) extract
-	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) ota_block --schematic --samples 0
+	for bench in $(filter-out ota_block,$(BLOCK_BENCHES)); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
 # Each block's shortest bench at every crossing of the ranges in benches/crossings.toml, and the thd, phase
 # and loop benches at the fast-hot crossing at 3.0 V and the hot passive-against-transistor crossings. Run

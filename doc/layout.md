@@ -144,7 +144,15 @@ because no mismatch is simulated. Every cell passes DRC and LVS. Extracted wirin
 
 ## Extraction
 
-The extracted netlists are capacitance only. Magic writes every transistor with pre_layout=0, which in the
+The extracted netlists are capacitance only. Magic writes every gate finger as its own transistor, 286 in
+hs_ota and 213 in hs_ccii against 20 and 53 in their schematics, which made every operating point of a macro
+bench about 2.4 times slower. The macro benches therefore simulate the VDCC from Magic's netlists with their
+parallel fingers merged (`make extract`, hakea/merge.py): fingers on the same drain, gate, source, bulk,
+model and length become one transistor with the sum of their widths, junction areas and perimeters, tied
+dummies are dropped, and every extracted capacitance is kept. On the phase bench at tt (codes 0 to 9) the
+merged and the unmerged netlists agree within 0.001 degrees and 0.003 dB. The cells' own configurations
+simulate Magic's netlists as they are.
+ Magic writes every transistor with pre_layout=0, which in the
 kit's model cards drops the allowance for gate overlap and fringe capacitance that the schematic carries,
 and the extraction does not add it back. The extracted core is therefore somewhat lighter on its gates than
 the schematic. On hs_ccii's own bench the follower's margin reads 6 to 9 degrees higher extracted than on
