@@ -8,7 +8,7 @@ PACKAGES := build/packages.stamp
 CORES ?= 3
 CROSSINGS := ss_cold,ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 MACRO_CROSSINGS := ff_hot_3v0,ss_bcs_hot,ff_wcs_hot
-THD_WORST := ff_hot
+THD_WORST := ss_hot
 
 .PHONY: check test tables layout extract typical corners mc blocks crossings signoff clean
 
@@ -45,8 +45,7 @@ typical: $(PACKAGES) extract
 corners: $(PACKAGES) extract
 	for bench in $(MACRO_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
-# The mismatch rows, phase bench, 30 fixed-seed samples at typical, and the mismatch records of
-# benches/mc.toml: function bench, 30 samples at typical, thd bench, 10 at typical and 10 at the worst THD corner
+# The mismatch rows (phase bench, 30 samples at typical) and records (function and thd benches, benches/mc.toml)
 mc: $(PACKAGES) extract
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) phase --corner tt --samples 30 -j $(CORES) --out build/mc/phase || status=1; \
@@ -59,12 +58,12 @@ blocks: $(PACKAGES) extract
 	$(SIGNOFF) sim $(CONFIG) ota_block --schematic --samples 0
 	for bench in $(filter-out ota_block,$(BLOCK_BENCHES)); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
-# Each block's shortest bench at every crossing of the ranges in benches/crossings.toml, and the thd, phase
-# and loop benches at the fast-hot crossing at 3.0 V and the hot passive-against-transistor crossings. Run
-# once outside CI, so the configuration stays out of signoff/.
+# Each block's own bench at every crossing of the ranges, and the thd, phase and loop benches at the hot ones.
+# benches/crossings.toml stays outside signoff/, so CI never runs it. ota_block runs on the schematic, as in blocks.
 crossings: $(PACKAGES) extract
 	status=0; \
-	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/blocks || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml ota_block --schematic --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/ota_schematic || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml $(filter-out ota_block,$(BLOCK_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/blocks || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml thd phase loop --corner $(MACRO_CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/macro || status=1; \
 	exit $$status
 
