@@ -45,40 +45,47 @@ rest of the macro as schematics. doc/layout.md describes the drawing and its mat
 
 ## Results
 
-Schematic figures (kit models, junction areas, estimated wire loads), from `make check` (`signoff run
-signoff/hakea.toml`) on this revision; the worst corner is the one whose figure is nearest its limit. The
-verdict is SIGNOFF OPEN: every row is met but model_agreement, which stays on the pending list until the
-model exists, with the parts not built yet (the drawn core, the model, the datasheet, their faults and the
-calibration search).
+Figures from `make check` (`signoff run signoff/hakea.toml`) on this revision. Every macro row is judged on
+the extracted core (hs_ota, hs_ccii, hs_r12 and hs_cint, capacitance only) with the rest of the macro as
+schematics (kit models, junction areas, estimated wire loads); the buffer's own rows are judged on its
+schematic alone. The worst corner is the one whose figure is nearest its limit. The verdict is SIGNOFF OPEN:
+every row is met but model_agreement, which stays on the pending list until the model exists, with the parts
+not built yet (the model, the datasheet, the model's planted fault and the calibration search).
 
-| row | limit | tt | worst corner | source |
-|---|---|---|---|---|
-| function_typical, function_corners: lag window reached in a transient, both IN DC levels | >= 20 deg | 20 | 20 (every corner) | function bench |
-| phase_reach_100: largest lag over the codes | >= 100 deg | 127.8 | 113.8 (ff_cold) | phase bench |
-| phase_reach_80: smallest lag over the codes | <= 80 deg | 59.3 | 77.1 (ss_hot) | phase bench |
-| phase_step: largest adjacent-code step | <= 3 deg | 1.92 | 2.14 (ff_cold) | phase bench |
-| phase_step_mismatch: 30 samples at tt | <= 3 deg | 1.94 | | phase bench |
-| gain: largest gain error at 1 MHz | <= 0.6 dB | 0.20 | 0.29 (ss_hot) | phase bench |
-| gain_mismatch: 30 samples at tt | <= 0.6 dB | 0.34 | | phase bench |
-| thd: largest THD over the codes, 100 mV peak, both IN DC levels | <= -46 dB | -52.7 | -48.66 (ff_hot, ss_hot) | thd bench |
-| dynamic_range (tt): 100 mV peak over 0.1-10 MHz noise, worst code | >= 58 dB | 58.55 (83.5 uV) | | noise bench |
-| power_on (tt), code 63 | <= 2 mW | 1.74 | | function bench |
-| power_down_current, with the IREF source | <= 2 uA | 0.078 | 0.129 (ff_cold) | pd bench |
-| power_down_output, carrier running | <= 50 mV | 0.17 | 0.32 (ss_hot) | pd bench |
-| wakeup, codes 0 and 63 | <= 5 us | 2 | 2 | wakeup bench |
-| ccii_stability | >= 55 deg | 74.9 | 67.6 (ff_cold) | loop bench |
-| buffer_stability (both loops, every crossing) | >= 55 deg | 64.8 | 59.3 (ff_cold) | loop bench |
-| integrator_stability (every code) | >= 55 deg | 88.7 | 88.5 (ff_cold) | loop bench |
-| model_agreement | <= 1.5 deg | pending: no model yet | | |
-| gain_stretch (stretch) | <= 0.2 dB | 0.20 | 0.29 (ss_hot), missed | phase bench |
-| thd_stretch (stretch) | <= -54 dB | -52.7, missed | -48.66 (ff_hot) | thd bench |
-| buffer_step_overshoot (own row) | <= 15 % | 3.7 | 9.2 (ff_cold) | buf_block |
-| buffer_step_settle (own row) | <= 200 ns | 39 | 45 (worst) | buf_block |
+| row | limit | tt | worst corner | bench | netlist |
+|---|---|---|---|---|---|
+| function_typical, function_corners: lag window reached in a transient, both IN DC levels | >= 20 deg | 20 | 20 (every corner) | function | extracted core, rest schematic |
+| phase_reach_100: largest lag over the codes | >= 100 deg | 123.3 | 108.7 (ff_cold) | phase | extracted core, rest schematic |
+| phase_reach_80: smallest lag over the codes | <= 80 deg | 55.1 | 72.3 (ss_hot) | phase | extracted core, rest schematic |
+| phase_step: largest adjacent-code step | <= 3 deg | 2.02 | 2.20 (ff_cold) | phase | extracted core, rest schematic |
+| phase_step_mismatch: 30 samples at tt | <= 3 deg | 2.05 | | phase | extracted core, rest schematic |
+| gain: largest gain error at 1 MHz | <= 0.6 dB | 0.23 | 0.32 (ss_hot) | phase | extracted core, rest schematic |
+| gain_mismatch: 30 samples at tt | <= 0.6 dB | 0.41 | | phase | extracted core, rest schematic |
+| thd: largest THD over the codes, 100 mV peak, both IN DC levels | <= -46 dB | -53.4 | -52.5 (ss_hot; the schematic gives -52.7) | thd | extracted core, rest schematic |
+| dynamic_range (tt): 100 mV peak over 0.1-10 MHz noise, worst code | >= 58 dB | 58.56 (83.4 uV) | | noise | extracted core, rest schematic |
+| power_on (tt), code 63 | <= 2 mW | 1.82 | | function | extracted core, rest schematic |
+| power_down_current, with the IREF source | <= 2 uA | 0.078 | 0.129 (ff_cold) | pd | extracted core, rest schematic |
+| power_down_output, carrier running | <= 50 mV | 0.17 | 0.32 (ss_hot) | pd | extracted core, rest schematic |
+| wakeup, codes 0 and 63 | <= 5 us | 1.25 | 1.5 (ss_cold) | wakeup | extracted core, rest schematic |
+| ccii_stability, at rest and at both peak currents | >= 55 deg | 85.4 | 76.8 (ff_cold; the schematic gives 66.9) | loop | extracted core, rest schematic |
+| buffer_stability (both loops, every crossing) | >= 55 deg | 64.8 | 59.3 (ff_cold) | loop | extracted core, rest schematic |
+| integrator_stability (every code) | >= 55 deg | 88.7 | 88.5 (ff_cold) | loop | extracted core, rest schematic |
+| model_agreement | <= 1.5 deg | pending: no model yet | | | |
+| gain_stretch (stretch) | <= 0.2 dB | 0.23, missed | 0.32 (ss_hot), missed | phase | extracted core, rest schematic |
+| thd_stretch (stretch) | <= -54 dB | -53.4, missed | -52.5 (ss_hot), missed | thd | extracted core, rest schematic |
+| out_dc_error_mismatch (own row): OUT's DC from IN's, 30 samples at tt | <= 20 mV | 11.9 | | function | extracted core, rest schematic |
+| buffer_step_overshoot (own row) | <= 15 % | 3.7 | 9.2 (ff_cold) | buf_block | buffer schematic |
+| buffer_step_settle (own row) | <= 200 ns | 38.8 | 45.1 (ff_hot) | buf_block | buffer schematic |
 
-The last CI run took 23 minutes on 8 cores; one 6 us transient of the whole macro takes about 11 s alone
-and 14 s with every core busy. Wake-up is read in eighths of a carrier period after EN rises.
+Magic's netlists drop the transistors' gate overlap and fringe capacitance, so the extracted CCII reads a
+higher loop margin than its schematic; where the schematic's figure is lower, the table gives it too
+(doc/layout.md, "Extraction"). Each drawn cell also has a configuration of its own (signoff/hs_ota.toml and
+the others) with DRC, LVS, extraction and one row on the cell alone; all four end in SIGNOFF PASS.
 
-Every row is judged on the schematic. No block is drawn yet, so no figure comes from an extracted layout.
+The crossings of the ranges (doc/corners.md) hold every binding row. The thinnest is THD at ss transistors
+with bcs passives at 125 C, -49.3 dB against -46 dB, which is not one of the locked corners.
+
+Wake-up is read in eighths of a carrier period after EN rises.
 
 ## Use
 

@@ -2,45 +2,51 @@
 
 The architecture's budgets with the numbers that size the cells. Table figures come from `make tables`
 (gm/ID sweeps of sg13_hv_nmos and sg13_hv_pmos at each corner) and `python3 -m hakea.budget`; simulated
-figures are from the schematic (kit models, junction areas, estimated wire loads) and name the bench that
-printed them. Each cell cites its lines here by number (O for the OTA, DAC and bias, C for the CCII, B for the
+figures name the bench that printed them and are from the schematic (kit models, junction areas, estimated
+wire loads) unless a line says the extracted core. Each cell cites its lines here by number (O for the OTA, DAC and bias, C for the CCII, B for the
 buffer, P for the level shifters and power-down, M for the macro).
 
 ## Macro
 
-M1. Phase range. The pair runs at a fixed density (0.81 A/m at L = 4 um, gm/ID 7 at tt), so gm follows
-    gm/ID at that density and the tail current I_u (25 + code), with I_u = 10 uA / 6 = 1.667 uA. With C at
-    1.0, 1.1 (wcs) and 0.9 (bcs) times 40 pF, hakea.budget gives gm/C against tt and the ideal lags:
+M1. Phase range. The pair runs at a fixed density (1.03 A/m at L = 4 um, gm/ID 6.4 at tt), so gm follows
+    gm/ID at that density and the tail current I_u (25 + code), with I_u = 10 uA x 5/(6 x 4.25) = 1.96 uA (O2).
+    With C at 1.0, 1.1 (wcs) and 0.9 (bcs) times 40 pF, hakea.budget gives gm/C against tt and the ideal lags:
 
     | corner | gm/ID | VGS | gm/C vs tt | lag code 0 | lag code 63 | step 0 to 1 |
     |---|---|---|---|---|---|---|
-    | tt | 7.00 | 0.844 | 1.000 | 119.8 | 52.2 | 1.97 |
-    | ss_hot | 5.67 | 0.843 | 0.737 | 133.7 | 67.2 | 1.65 |
-    | ss_cold | 7.61 | 0.927 | 0.988 | 120.3 | 52.7 | 1.96 |
-    | ff_cold | 8.01 | 0.823 | 1.271 | 107.2 | 42.1 | 2.16 |
-    | ff_hot | 5.97 | 0.739 | 0.947 | 122.4 | 54.7 | 1.92 |
+    | tt | 6.37 | 0.880 | 1.000 | 116.3 | 49.2 | 2.03 |
+    | ss_hot | 5.15 | 0.887 | 0.736 | 130.9 | 63.7 | 1.72 |
+    | ss_cold | 6.93 | 0.960 | 0.989 | 116.9 | 49.6 | 2.02 |
+    | ff_cold | 7.32 | 0.854 | 1.277 | 103.2 | 39.4 | 2.20 |
+    | ff_hot | 5.42 | 0.780 | 0.946 | 119.1 | 51.6 | 1.98 |
 
-    The phase bench adds the excess lag of the other blocks: 59.3 to 127.8 degrees at tt, 77.1 degrees at
-    ss_hot, code 63 (limit 80) and 113.8 degrees at ff_cold, code 0 (limit 100). The largest step is at code 0,
-    2.14 degrees at ff_cold.
-M2. Excess lag at 1 MHz. The tables ignore the pair's body effect, so the simulated OTA runs about 5 % below
-    M1's gm (138 uS at code 0, O4) and its ideal allpass (2 Z/P - 1, ota_block) spans 55.3 to 122.9 degrees at
-    tt. The phase bench reads 59.3 to 127.8 degrees, so the rest of the macro adds 4.0 to 4.9 degrees against the
-    architecture's 2.5: the buffer 3.55 (B11: a 15.5 MHz loop crossing, where 0.6 degrees would need about
-    95 MHz and 120 uA in M1), the CCII 0.7 (1.1 at ss_hot, C15), the 10 ohm driver and Z's parasitics the rest. The
-    range still holds with 2.9 degrees at ss_hot and 13.8 degrees at ff_cold.
-M3. Gain at 1 MHz: 0.20 dB at tt and 0.29 dB at ss_hot (phase bench), mostly the 10 ohm driver against
-    Zin = (R1/2)(1 + gm/sC) (0.1 dB at code 0), the buffer's 0.17 to 0.31 % (B12) and the OTA's closed-loop
-    error (O6). Mismatch adds through alpha, the W copy's match, which the gain counts twice (C7).
-M4. Noise at OUT, 0.1 to 10 MHz, tt (noise bench, 83.5 uV at the worst code, 58.55 dB): R1 32 uV and R2
-    23 uV (thermal, noise gain 2 on R1), the CCII about 52 uV (C17), the OTA about 42 uV (twice its 20.9 uV at Z, O16),
-    the buffer 28 uV (B14). The architecture's split was 40, 33, 45 and 25 uV for 75 uV.
-M5. Power at tt, code 63 (function bench): 1.74 mW, of which the OTA and DAC 147 uA, the CCII 260 uA, the
-    buffer 108 uA and IREF 10 uA; the limit is 2 mW.
+    The phase bench (extracted core) adds the excess lag of the other blocks: 55.1 to 123.3 degrees at tt,
+    72.3 degrees at ss_hot, code 63 (limit 80) and 108.7 degrees at ff_cold, code 0 (limit 100), so 7.7 and
+    8.7 degrees of margin. The largest step is at code 0, 2.20 degrees at ff_cold. With 1.67 uA units the
+    margins were 2.9 and 13.8 degrees.
+M2. Excess lag at 1 MHz. The tables ignore the pair's body effect, so the simulated OTA runs a few % below
+    M1's gm (152.5 uS at code 0, ota_block, schematic), and its ideal allpass (2 Z/P - 1, ota_block) reads
+    118.1 degrees at code 0 at tt. The phase bench reads 123.3 degrees there, so the rest of the macro adds
+    about 4 to 5 degrees against the architecture's 2.5: the buffer 3.55 (B11: a 15.5 MHz loop crossing, where
+    0.6 degrees would need about 95 MHz and 120 uA in M1), the CCII 0.8 (1.2 at ss_hot, C15), the 10 ohm driver
+    and Z's parasitics the rest. Drawn, Z carries 403 to 429 fF of the OTA's own capacitance at the crossings
+    (ota_block extracted, doc/corners.md), against 400 fF in O6, about 1 % of C.
+M3. Gain at 1 MHz: 0.23 dB at tt and 0.32 dB at ss_hot (phase bench, extracted core), mostly the 10 ohm driver
+    against Zin = (R1/2)(1 + gm/sC) (0.1 dB at code 0), the buffer's 0.17 to 0.31 % (B12), rx (8.9 ohm at ss_hot,
+    C15) and the OTA's closed-loop error (O6). Mismatch adds through alpha, the W copy's match, which the gain
+    counts twice (C7): 0.41 dB at worst over 30 samples.
+M4. Noise at OUT, 0.1 to 10 MHz, tt (noise bench, extracted core, 83.4 uV at the worst code, 58.56 dB): R1 32 uV
+    and R2 23 uV (thermal, noise gain 2 on R1), the CCII about 52 uV (C17), the OTA about 42 uV (twice its 20.9 uV
+    at Z, O16), the buffer 28 uV (B14). The architecture's split was 40, 33, 45 and 25 uV for 75 uV. The margin
+    stays 0.56 dB: by hand, about 50 uA more in the CCII's tail, 0.16 of the 0.18 mW left under the 2 mW row
+    at tt, would buy about 0.25 dB, so the current went to no block.
+M5. Power at tt, code 63 (function bench, extracted core): 1.82 mW, of which the OTA and DAC 173 uA, the CCII
+    260 uA, the buffer 108 uA and IREF 10 uA; the limit is 2 mW at tt. The fast corners at 3.6 V draw
+    2.00 (ff_cold) and 2.03 mW (ff_hot).
 M6. Headroom at ss_cold, 3.0 V: the OTA's tails 0.32 V (O5), the CCII's mirror drain 0.22 V (C13), the buffer's
     tail 0.61 V at INP = VREF + 150 mV (B3) and M1 0.83 V over VDsat (B9).
 M7. Wake-up: bias lines settle in 0.59 to 0.69 us (O15), Z is pre-charged to VREF (P7); the wakeup bench reads
-    1 to 2 us, whole carrier periods after the enable (limit 5 us).
+    1.0 to 1.5 us in eighths of a carrier period after the enable (limit 5 us).
 M8. Power-down: IREF opened and every gate clamped; 0.08 to 0.13 uA from VDD and VDDD with the IREF source, most
     of it the VDDD detector (P5), against 2 uA (pd bench).
 
@@ -53,18 +59,20 @@ architecture, "Blocks, ports and budgets" and "Budgets".
 
 O1. Integrator: C = 40 pF, wC = 251 uS at 1 MHz. Targets gm 138 uS at code 0 and 486 uS at code 63
     (lag 2 atan(wC/gm) = 122 and 55 deg), ratio (25 + 63)/25 = 3.52.
-O2. Reference: IREF 10 uA into a diode of six unit fingers (30/4 um), so a DAC unit carries 1.667 uA
-    and the tail runs 41.7 uA (code 0) to 146.7 uA (code 63). The diode is made of exact unit fingers
-    rather than 6.33 units for 1.58 uA.
-O3. Phase reach with 1.667 uA units (simulated, allpass 2 Z/P - 1 with ideal CCII and resistors):
-    ss_hot code 63 71.2 deg (80 deg limit with 2.5 deg from the other blocks: 6.3 deg margin),
-    ff_cold code 0 110.1 deg (100 deg limit: 10 deg margin), tt 55.3 to 122.9 deg. With 1.58 uA
-    units the ss_hot margin was 4.7 deg (first L = 4 um run).
-O4. Pair unit: NMOS L = 4 um at gm/ID 7, VDS 1 V: 0.814 A/m, so 1.02 um for 0.83 uA a side; 0.95 um
-    is used, because the pair's source sits 0.5 to 0.7 V above its bulk and body effect lowers gm/ID at
-    a given density. Simulated gm/ID 7.0 at tt; gm 138.3 uS at code 0 and 485.2 uS at code 63.
-O5. Pair headroom: VGS at gm/ID 7 is 0.84 V at tt and 0.96 V at ss_cold (L = 4 um, table); with the
-    body effect the tails sit at 0.32 V at ss_cold with P at VREF - 0.15 V (simulated, limit 0.25 V).
+O2. Reference: IREF 10 uA into a diode of six 4.25 um fingers (25.5/4 um) against the DAC's 5/4 um unit, so
+    a unit carries 1.96 uA and the tail runs 49 uA (code 0) to 172.5 uA (code 63); IBC and IBB are copies of
+    the diode and keep 10 uA. With six whole 5 um unit fingers (1.67 uA) the code range sat 2.9 degrees inside
+    80 at ss_hot and 13.8 degrees beyond 100 at ff_cold, and drawing only adds lag (M1).
+O3. Phase reach with 1.96 uA units: the phase bench (extracted core) gives 72.3 degrees at ss_hot, code 63,
+    and 108.7 degrees at ff_cold, code 0, 7.7 and 8.7 degrees of margin (M1). With 1.667 uA units the OTA's
+    ideal allpass (ota_block) gave 71.2 degrees at ss_hot and 110.1 degrees at ff_cold.
+O4. Pair unit: NMOS L = 4 um, one 0.95 um finger a unit, first sized at gm/ID 7 for 0.83 uA a side (0.814 A/m
+    in the table, so 1.02 um; 0.95 um because the pair's source sits 0.5 to 0.7 V above its bulk and body
+    effect lowers gm/ID at a given density). With 1.96 uA units it carries 0.98 uA a side at gm/ID 6.2:
+    gm 152.5 uS at code 0 (ota_block, schematic, tt).
+O5. Pair headroom: VGS at the pair's density is 0.88 V at tt and 0.96 V at ss_cold (L = 4 um, table); with
+    the body effect the tails sit at 0.30 V at ss_cold with P at VREF - 0.15 V (ota_block, schematic, limit
+    0.25 V; 0.32 V with 1.67 uA units).
 O6. Pair length for go: gm/gds at gm/ID 7, VDS 1 V is 182 (L = 2 um) and 344 (L = 4 um) in the table;
     with body effect the simulated gds/gm of the Z-side half was 0.64 % at L = 3 um and 0.44 % at
     L = 4 um (limit 0.5 %). L = 4 um costs gate capacitance: Z carries 270 fF at code 63 (limit 400 fF),
@@ -76,14 +84,15 @@ O8. Mirror M3/M4: PMOS L = 1 um, 48 um; at code 63 (73 uA) 1.53 A/m, gm/ID 6, VS
     (simulated), so the mirror's pole is far above the loop's 0.6 to 2 MHz crossover.
 O9. Cascodes M5/M6: PMOS L = 0.5 um, 36 um, wells on their sources, gates on the M5 diode. M6 needs
     VDD - VSG3 - Z >= VDsat6: at ss_cold, code 63, Z = 1.65 V, about 3.0 - 1.05 - 1.65 = 0.3 V
-    against VDsat 0.19 V. Smallest VDS - VDsat over mirror, pair and DAC: 0.13 V at ss_cold (simulated).
+    against VDsat 0.19 V. Smallest VDS - VDsat over mirror, pair and DAC: 0.094 V at ss_cold (ota_block,
+    schematic; 0.13 V with 1.67 uA units).
 O10. DAC unit: NMOS L = 4 um at gm/ID 10, VDS 0.2 V: 0.30 A/m, VDsat 0.18 V, so 5.6 um for 1.667 uA;
-     5 um is used (simulated gm/ID 9.9). Compliance with the switch about 0.19 V.
+     5 um is used. At 1.96 uA it runs at gm/ID 9.2 with VDsat 0.19 V (op, tt).
 O11. NB line: unit Cgg = gm/(2 pi ft) = 10 x 1.667 uA / (2 pi x 43 MHz) = 62 fF; 88 units plus
      18 units' worth in the diode and the IBC and IBB mirrors give 6.5 pF (limit 8 pF). Simulated
      small-signal NB capacitance 6.5 pF at tt, 6.9 pF at ff_cold.
 O12. Drain switches: L = 0.45 um, Ron W = 1.63 kohm um at VGS 2.8 V (table, VDS 0.2 V); 0.5 um a unit
-     gives 3.3 kohm and 5.5 mV at 1.667 uA.
+     gives 3.3 kohm and 6.5 mV at 1.96 uA.
 O13. DAC unit VDS at ss_cold, code 63, P at VREF - 0.15 V: 0.31 V against VDsat 0.16 V (simulated).
 O14. IBC and IBB: six unit fingers each, 10 uA nominal; at VDS about 2.3 V against the diode's 0.73 V
      they give 10.36 uA at tt (simulated), 10.25 to 10.50 uA over the corners.
