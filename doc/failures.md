@@ -118,6 +118,13 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
   HD2 at code 0 fell to -60 dB at ss_hot and HD3 rose to -53 dB, where the loop gain at 3 MHz now sets it; thd bench
   -52.6 dB at ss_hot and -52.5 dB at ff_hot with the drawn OTA, R12 and capacitor (6.5 dB of margin). Runs:
   ccii_block and a code-0 transient of the macro at ss_hot and ff_hot, then the thd bench at both.
+- **THD -49.3 dB at ss transistors with bcs passives and 125 C, 3.3 dB inside the row**, against -52.5 dB at the
+  locked hot corners. Cause: the same follower error at X as at ss_hot, with the least loop gain at 2 to 3 MHz
+  (slow, hot) and the largest carrier current in R1 (bcs resistors, about 10 % low). Not changed: the row holds
+  at every crossing, and the next step (a larger gate link or less compensation) would redraw hs_ccii and
+  costs loop margin at ff_cold, where the schematic already reads 66.9 degrees at the sinking peak. The
+  5 dB target is met at the locked corners (6.5 dB) and missed at this crossing. Run: `make crossings`
+  (thd at ss_bcs_hot, extracted core).
 - **Extracted CCII margin 6 to 9 degrees above the schematic's.** Magic writes every transistor with pre_layout=0,
   which drops the model's gate overlap and fringe capacitance, and the extraction does not add it back (the pair
   XMP1 accounts for about 7 degrees, its cascode XMCP1 for about 3). The same netlist with pre_layout=1 forced,
