@@ -83,7 +83,10 @@ higher loop margin than its schematic; where the schematic's figure is lower, th
 the others) with DRC, LVS, extraction and one row on the cell alone; all four end in SIGNOFF PASS.
 
 The crossings of the ranges (doc/corners.md) hold every binding row. The thinnest is THD at ss transistors
-with bcs passives at 125 C, -49.3 dB against -46 dB, which is not one of the locked corners.
+with bcs passives at 125 C, -49.3 dB against -46 dB, which is not one of the locked corners. Mismatch costs
+more: over 10 fixed-seed samples at tt and at ss_hot (`make mc`), THD reaches -44.8 and -44.6 dB at code 0,
+beyond -46 dB, from the P and N halves of the CCII's W copy. The locked THD row has no samples, so this is not
+a failed row; it stays open on the pending list (thd_mismatch).
 
 Wake-up is read in eighths of a carrier period after EN rises.
 

@@ -214,12 +214,28 @@ The thd samples run at tt and at the locked hot corner with the higher THD in a 
 `make mc` uses ss_hot, after the second run. Both are code 0 and 2 to 3 dB better than the ss_bcs_hot
 crossing (-49.3 dB).
 
+### THD bench, 10 samples at tt and 10 at ss_hot
+
+Command: `signoff sim benches/mc.toml thd --corner tt,ss_hot --samples 10 -j 7 --out build/mc/thd`, on the
+merged netlists of `make extract` (the VDCC, R1, R2 and the capacitor extracted, the rest schematic). The
+plain runs beside them gave -53.4 dB (tt) and -52.5 dB (ss_hot).
+
+| corner | samples | worst | mean | sigma | best | samples above -46 dB |
+|---|---|---|---|---|---|---|
+| tt | 10 | -44.8 dB (sample 4) | -50.1 dB | 3.0 dB | -53.6 dB | 1 |
+| ss_hot | 9 | -44.6 dB (sample 4) | -48.9 dB | 3.3 dB | -52.7 dB | 3 |
+
+Mismatch costs THD far more than the corners do. The worst samples sit above the -46 dB of the THD row, which
+is locked without samples, so no row fails; they are listed in signoff/pending (thd_mismatch) and in "Design
+failures". A code-0 transient of the macro at tt split by node (samples 1 to 4, `signoff sim` with a scratch
+row of samples) shows where: in sample 4, X stays clean (HD2 -69 dB in the current of R1) while the W current
+carries HD2 at -50 dB and OUT at -45 dB. The W copy's P and N halves copy with different ratios, so their
+difference multiplies the class-AB's even current (i_p + i_n), which swings with the carrier's square. In
+samples 1 to 3 OUT's HD2 is -54.7 to -56.5 dB.
+
 ### Not run
 
-- The thd samples (10 at tt, 10 at ss_hot) were not run. One thd run took 13 to 27 minutes on this shared
-  machine with the unmerged netlist, so the 22 runs of the thd step in `make mc` (plain tt and ss_hot with
-  their samples) would have taken well over an hour on three cores. Their row is in benches/mc.toml and the
-  step is in `make mc`.
 - The phase bench's 30 samples were not rerun here. CI runs them in `signoff run`, and the project's
-  "Results" table holds their worst figures (step 1.94 degrees, gain 0.34 dB).
+  "Results" table holds their worst figures (step 2.05 degrees, gain 0.41 dB, from the sign-off run on the
+  extracted core).
 - The macro benches ran only at the three hot crossings. The cold crossings had their block benches only.

@@ -125,6 +125,15 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
   costs loop margin at ff_cold, where the schematic already reads 66.9 degrees at the sinking peak. The
   5 dB target is met at the locked corners (6.5 dB) and missed at this crossing. Run: `make crossings`
   (thd at ss_bcs_hot, extracted core).
+- **THD -44.8 dB under mismatch at tt, code 0, past the -46 dB of the THD row.** The thd bench over 10
+  fixed-seed samples at tt and 10 at ss_hot (`make mc`) gave a worst of -44.8 and -44.6 dB and means of
+  -50.1 and -48.9 dB, against -53.4 and -52.5 dB without mismatch. Split by node (code-0 transient, sample 4 at
+  tt): X clean, HD2 of the W current -50 dB, OUT -45 dB. Cause: the W copy's PMOS and NMOS halves copy with
+  different ratios, and their difference multiplies the class-AB's even current i_p + i_n, which swings with
+  the square of the carrier's 55 uA peak over 24 uA of quiescent current. Not fixed: the THD row has no samples,
+  so nothing gates it, and it stays listed in signoff/pending. The levers are the copy's area (alpha's mismatch)
+  and the quiescent current against the peak (the even current), both in hs_ccii, which is now drawn. Run:
+  `signoff sim benches/mc.toml thd --corner tt,ss_hot --samples 10`, then a node split of samples 1 to 4.
 - **Extracted CCII margin 6 to 9 degrees above the schematic's.** Magic writes every transistor with pre_layout=0,
   which drops the model's gate overlap and fringe capacitance, and the extraction does not add it back (the pair
   XMP1 accounts for about 7 degrees, its cascode XMCP1 for about 3). The same netlist with pre_layout=1 forced,
