@@ -223,7 +223,7 @@ plain runs beside them gave -53.4 dB (tt) and -52.5 dB (ss_hot).
 | corner | samples | worst | mean | sigma | best | samples above -46 dB |
 |---|---|---|---|---|---|---|
 | tt | 10 | -44.8 dB (sample 4) | -50.1 dB | 3.0 dB | -53.6 dB | 1 |
-| ss_hot | 9 | -44.6 dB (sample 4) | -48.9 dB | 3.3 dB | -52.7 dB | 3 |
+| ss_hot | 10 | -44.6 dB (sample 4) | -49.2 dB | 3.3 dB | -52.7 dB | 3 |
 
 Mismatch costs THD far more than the corners do. The worst samples sit above the -46 dB of the THD row, which
 is locked without samples, so no row fails; they are listed in signoff/pending (thd_mismatch) and in "Design

@@ -127,7 +127,7 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
   (thd at ss_bcs_hot, extracted core).
 - **THD -44.8 dB under mismatch at tt, code 0, past the -46 dB of the THD row.** The thd bench over 10
   fixed-seed samples at tt and 10 at ss_hot (`make mc`) gave a worst of -44.8 and -44.6 dB and means of
-  -50.1 and -48.9 dB, against -53.4 and -52.5 dB without mismatch. Split by node (code-0 transient, sample 4 at
+  -50.1 and -49.2 dB, against -53.4 and -52.5 dB without mismatch. Split by node (code-0 transient, sample 4 at
   tt): X clean, HD2 of the W current -50 dB, OUT -45 dB. Cause: the W copy's PMOS and NMOS halves copy with
   different ratios, and their difference multiplies the class-AB's even current i_p + i_n, which swings with
   the square of the carrier's 55 uA peak over 24 uA of quiescent current. Not fixed: the THD row has no samples,
