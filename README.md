@@ -73,7 +73,7 @@ not built yet (the model, the datasheet, the model's planted fault and the calib
 | model_agreement | <= 1.5 deg | pending: no model yet | | | |
 | gain_stretch (stretch) | <= 0.2 dB | 0.23, missed | 0.32 (ss_hot), missed | phase | extracted core, rest schematic |
 | thd_stretch (stretch) | <= -54 dB | -53.4, missed | -52.5 (ss_hot), missed | thd | extracted core, rest schematic |
-| out_dc_error_mismatch (own row): OUT's DC from IN's, 30 samples at tt | <= 20 mV | 11.9 | | function | extracted core, rest schematic |
+| out_dc_error_mismatch (own row): OUT's DC from IN's, 30 samples at tt | <= 20 mV | 15.4 (mean 6.8, sigma 3.4) | | function | extracted core, rest schematic |
 | buffer_step_overshoot (own row) | <= 15 % | 3.7 | 9.2 (ff_cold) | buf_block | buffer schematic |
 | buffer_step_settle (own row) | <= 200 ns | 38.8 | 45.1 (ff_hot) | buf_block | buffer schematic |
 
@@ -88,7 +88,9 @@ more: over 10 fixed-seed samples at tt and at ss_hot (`make mc`), THD reaches -4
 beyond -46 dB, from the P and N halves of the CCII's W copy. The locked THD row has no samples, so this is not
 a failed row; it stays open on the pending list (thd_mismatch).
 
-Wake-up is read in eighths of a carrier period after EN rises.
+Wake-up is read in eighths of a carrier period after EN rises. The last CI run (`.ci/run` on a clean clone,
+8 cores) took 31 minutes, most of it the phase bench's 30 mismatch samples, whose every code's operating
+point falls back to gmin stepping (doc/design_review.rst, R13).
 
 ## Use
 

@@ -190,6 +190,11 @@ The lags and gain are the worst of the two IN levels in each sample (function_ca
 The signed DC error of the 120 cases (30 samples, two codes, two IN levels) has a mean of -0.6 mV and a sigma
 of 5.0 mV. The mean plus three sigma of the per-sample worst is 14.1 mV, inside the 20 mV of "Pins".
 
+These samples ran on signoff's own extraction of the VDCC, every finger a device. The sign-off run of CI, on
+the merged netlists of `make extract` (fewer devices, so the same seeds draw differently), now holds the same
+figure as an own row, out_dc_error_mismatch: worst 15.4 mV, mean 6.8 mV, sigma 3.4 mV over its 30 samples at
+tt, inside 20 mV with 4.6 mV to spare.
+
 ### Cost of an own row on OUT's DC error
 
 One function sample took 143 to 203 s (median 166 s) in this run, on signoff's own extraction with two of our

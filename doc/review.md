@@ -22,7 +22,7 @@ another run.
 | R10 | the thd post read the bench's counter, not the latched bits | thd post, all six bits over every analysed period | every code's bits at their rails at every corner | met |
 | R11 | CCII margin read at rest only | loop bench at rest and with the carrier's peak current held in R1 both ways (row ccii_stability) | worst 76.8 degrees at ff_cold, sinking 61.5 uA (extracted); the schematic gives 66.9 there | met |
 | R12 | lopsided reach margins | phase bench, every corner | 7.7 degrees of margin at ss_hot (lag_min 72.3), 8.7 at ff_cold (lag_max 108.7); largest step 2.20 | met |
-| R13 | CI time in operating points | phase bench run time | every code still falls back to gmin stepping; the macro benches merge the drawn cells' parallel fingers instead, about 2.4 times faster than Magic's netlists | open |
+| R13 | CI time in operating points | phase bench run time, CI wall time | every code still falls back to gmin stepping; the macro benches merge the drawn cells' parallel fingers, about 2.4 times faster than Magic's netlists, and CI took 31 minutes on 8 cores | open |
 | R14 | make check needed packages installed by hand | make check on a clean clone with an empty HOME (CI) | installs requirements.txt itself | met |
 | R15 | stale figures beside devices | reading of cells/ against doc/budget.md | corrected | met |
 | R16 | wake-up in whole periods | wakeup bench, eighth-period steps | 1.0 to 1.5 us (ff_hot to ss_cold) | met |
