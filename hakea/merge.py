@@ -49,7 +49,7 @@ def merge(lines):
     groups, order, kept = {}, [], []
     for line in lines:
         if not line[:1].upper() == "X" or not DEVICE.match(line):
-            kept.append((len(order), line))
+            kept.append(line)
             continue
         name, drain, gate, source, bulk, model, numbers, extra = device(line)
         if drain == gate == source == bulk:
@@ -61,14 +61,14 @@ def merge(lines):
                            "model": model, "l": numbers["l"], "extra": extra, "ng": 0,
                            **{part: 0.0 for part in SUMMED}}
             order.append(key)
-            kept.append((len(order), None))
+            kept.append(None)
         group = groups[key]
         reversed_finger = drain != group["drain"]
         for part in SUMMED:
             group[SWAPPED.get(part, part) if reversed_finger else part] += numbers[part]
         group["ng"] += 1
     out, written = [], 0
-    for position, line in kept:
+    for line in kept:
         if line is None:
             group = groups[order[written]]
             written += 1
