@@ -9,8 +9,10 @@ CORES ?= 3
 CROSSINGS := ss_cold,ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 MACRO_CROSSINGS := ff_hot_3v0,ss_bcs_hot,ff_wcs_hot
 THD_WORST := ss_hot
+DRIFT_TEMPS := -40,-10,27,50,75,100,125
+BEHAVIOUR_BENCHES := code_step overload en_toggle vddd_cycle
 
-.PHONY: check test tables layout extract typical corners mc blocks crossings signoff clean
+.PHONY: check test tables layout extract typical corners mc blocks crossings signoff model records drift behaviour datasheet clean
 
 # Tests, tables, the drawn core and the whole sign-off, as CI runs them
 check: test tables extract signoff
@@ -70,6 +72,31 @@ crossings: $(PACKAGES) extract
 # Every configuration in signoff/, each to the end even when one fails
 signoff: $(PACKAGES) extract
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# The model fitted at every corner, and its records: phase against code, THD against amplitude and code,
+# output noise density (build/records)
+model: $(PACKAGES) extract
+	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j $(CORES) --out build/records/runs
+	$(PYTHON) -m hakea.records corners build/records/runs build/records
+
+records: model
+
+# Phase against temperature at fixed codes, transistors and model, at typical (build/drift)
+drift: $(PACKAGES) extract
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=$(DRIFT_TEMPS) --samples 0 -j $(CORES) --out build/drift/runs
+	$(PYTHON) -m hakea.records drift build/drift/runs build/drift
+
+# Code steps, overload, EN and VDDD cycled while the carrier runs, at three corners (build/behaviour).
+# benches/behaviour.toml stays outside signoff/, so CI never runs it.
+behaviour: $(PACKAGES) extract
+	status=0; \
+	$(SIGNOFF) sim benches/behaviour.toml $(BEHAVIOUR_BENCHES) --corner tt,ss_hot,ff_cold --samples 0 -j $(CORES) --out build/behaviour || status=1; \
+	$(PYTHON) -m hakea.behaviour summary build/behaviour || status=1; \
+	exit $$status
+
+# doc/datasheet.md and its plots from the last sign-off run, the model's records, the drift and the behaviour runs
+datasheet: $(PACKAGES)
+	$(PYTHON) -m hakea.datasheet
 
 clean:
 	rm -rf build spec

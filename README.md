@@ -48,9 +48,11 @@ rest of the macro as schematics. doc/layout.md describes the drawing and its mat
 Figures from `make check` (`signoff run signoff/hakea.toml`) on this revision. Every macro row is judged on
 the extracted core (hs_ota, hs_ccii, hs_r12 and hs_cint, capacitance only) with the rest of the macro as
 schematics (kit models, junction areas, estimated wire loads); the buffer's own rows are judged on its
-schematic alone. The worst corner is the one whose figure is nearest its limit. The verdict is SIGNOFF OPEN:
-every row is met but model_agreement, which stays on the pending list until the model exists, with the parts
-not built yet (the model, the datasheet, the model's planted fault and the calibration search).
+schematic alone. The model's rows compare the Python model, fitted at each corner to block simulations on the
+same netlists, with the whole macro's AC in the same bench. The worst corner is the one whose figure is nearest
+its limit. Every binding row is met, and the verdict of signoff/hakea.toml is SIGNOFF PASS. The pending list
+keeps two items that gate nothing: the calibration search, which is later work, and THD under mismatch
+(below).
 
 | row | limit | tt | worst corner | bench | netlist |
 |---|---|---|---|---|---|
@@ -70,12 +72,16 @@ not built yet (the model, the datasheet, the model's planted fault and the calib
 | ccii_stability, at rest and at both peak currents | >= 55 deg | 85.4 | 76.8 (ff_cold; the schematic gives 66.9) | loop | extracted core, rest schematic |
 | buffer_stability (both loops, every crossing) | >= 55 deg | 64.8 | 59.3 (ff_cold) | loop | extracted core, rest schematic |
 | integrator_stability (every code) | >= 55 deg | 88.7 | 88.5 (ff_cold) | loop | extracted core, rest schematic |
-| model_agreement | <= 1.5 deg | pending: no model yet | | | |
+| model_agreement: largest lag difference, model against transistors, 64 codes | <= 1.5 deg | 0.033 | 0.045 (ss_cold) | model | model against extracted core, rest schematic |
 | gain_stretch (stretch) | <= 0.2 dB | 0.23, missed | 0.32 (ss_hot), missed | phase | extracted core, rest schematic |
 | thd_stretch (stretch) | <= -54 dB | -53.4, missed | -52.5 (ss_hot), missed | thd | extracted core, rest schematic |
 | out_dc_error_mismatch (own row): OUT's DC from IN's, 30 samples at tt | <= 20 mV | 15.4 (mean 6.8, sigma 3.4) | | function | extracted core, rest schematic |
 | buffer_step_overshoot (own row) | <= 15 % | 3.7 | 9.2 (ff_cold) | buf_block | buffer schematic |
 | buffer_step_settle (own row) | <= 200 ns | 38.8 | 45.1 (ff_hot) | buf_block | buffer schematic |
+| model_gain (own row) | <= 0.6 dB | 0.23 | 0.32 (ss_hot) | model | model |
+| model_thd (own row) | <= -46 dB | -53.0 | -51.8 (ss_hot) | model | model |
+| model_reach_100, model_reach_80 (own rows) | >= 100, <= 80 deg | 123.3, 55.1 | 108.7 (ff_cold), 72.3 (ss_hot) | model | model |
+| model_step (own row) | <= 3 deg | 2.01 | 2.20 (ff_cold) | model | model |
 
 Magic's netlists drop the transistors' gate overlap and fringe capacitance, so the extracted CCII reads a
 higher loop margin than its schematic; where the schematic's figure is lower, the table gives it too
@@ -92,12 +98,24 @@ Wake-up is read in eighths of a carrier period after EN rises. The last CI run (
 8 cores) took 31 minutes, most of it the phase bench's 30 mismatch samples, whose every code's operating
 point falls back to gmin stepping (doc/design_review.rst, R13).
 
+## Datasheet and model
+
+The datasheet (doc/datasheet.md, written by `make datasheet`) gives every row at every corner with its
+source, the phase, gain, THD and noise curves, the drift over temperature at fixed codes and the behaviour
+runs. The model (doc/model.md) agrees with the transistors within 0.05 degrees of lag at every corner, puts
+THD within 1.4 dB of the thd bench at every code and the noise within 1 %. At a fixed code the lag drifts by
+0.09 to 0.12 degrees per kelvin at tt, about 90 % of it from the pair's gm at a fixed tail current.
+
 ## Use
 
     make typical    # the whole shifter at transistor level, typical corner (function bench)
     make check      # the tests, the gm/ID tables, the layout and the whole sign-off, as CI runs them
+    make datasheet  # doc/datasheet.md and its plots from the last sign-off run and the records below
 
-`make layout` draws the core into build/gds/ and doc/layout_CELL.png. `make corners`, `make mc`,
+`make model` fits the model at every corner and writes its records to build/records/ (phase against code,
+THD against amplitude and code, output noise density), `make drift` runs the model bench at typical from -40
+to 125 C, and `make behaviour` runs the code-step, overload, EN and VDDD benches; the datasheet reads all
+three. `make layout` draws the core into build/gds/ and doc/layout_CELL.png. `make corners`, `make mc`,
 `make crossings` and `make blocks` run the macro benches at every corner, the mismatch records, the crossings
 of the ranges and each block's own bench (doc/corners.md has their results). `make tables` writes the gm/ID tables to build/tables/, and
 `python3 -m hakea.budget` prints the table figures that "Budgets" quotes.
@@ -113,9 +131,9 @@ that failed is on the pending list.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; hakea_shift.spice is the top |
-| benches/ | the ngspice decks of the specification's rows; benches/blocks/ the blocks' own benches; benches/cells/ the drawn cells' benches |
-| hakea/ | tables, measurements and the post scripts of the benches |
+| benches/ | the ngspice decks of the specification's rows; benches/blocks/ the blocks' own benches; benches/cells/ the drawn cells' benches; benches/model/ the model's block decks; benches/behaviour/ the behaviour benches |
+| hakea/ | tables, measurements, the post scripts of the benches, the model and its bench, records and the datasheet generator |
 | layout/ | the layout script of the core: the kit's devices through KLayout, placed and wired with gdstk |
 | signoff/ | the sign-off configurations (the macro and each drawn cell), the locked limits and the pending list |
-| doc/ | design review and its evidence, budgets, failures, corners and mismatch, layout |
+| doc/ | the datasheet, design review and its evidence, budgets, failures, corners and mismatch, layout, the model |
 | tests/ | pytest tests of the measurements; tests/faults/ the planted faults |

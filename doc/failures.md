@@ -196,3 +196,24 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
   holds there (0.34 dB). Run: ccii_block at the crossings.
 - **Buffer current 110.05 uA at ff_wcs_hot** (budget B1: 110 uA), 0.05 uA over. B1 already reads 110.1 uA at
   ff_hot. Not fixed. Run: buf_block at the crossings.
+
+## The model
+
+- **Model lag 0.5 to 0.7 degrees short of the transistors'.** The first model bench at tt printed
+  phase_err_deg = 0.68, with the model's lag below the macro's at every code by 0.51 (code 63) to 0.68 degrees
+  (code 0). Vz/Vin at code 0 came out 1.1 % larger in magnitude than the macro's, at the same angle. Cause: the
+  OTA's block deck held N and Z at one source but read only Z's current, while the integrating node in the
+  macro also feeds N's input, the seven pair slices' gates. Its 1.6 uS and 0.47 pF at 1 MHz were missing from
+  the node's admittance. A debug deck with a 0 V source on each branch of the Z net found it. Fix: the sense
+  resistor now carries the current of N and Z together. Run: model bench at tt, then 0.033 degrees.
+- **Model's second harmonic 13 to 18 dB short at the high codes.** With the OTA's distortion taken from DC
+  sweeps, the model's THD over the codes matched the thd bench's worst within 1.4 dB, but per code it did not:
+  at code 63 and tt the macro's HD2 is -53.9 dB and the model gave -78.9 dB (-67.4 dB once the sweeps moved
+  each input and the common level apart). Node by node in a transient of the macro at code 63, Z already
+  carries HD2 of -60 dB, so the OTA makes it. Cause: the pair's second-order current at 1 MHz is not its DC
+  curve's. Driven at 1 MHz on P alone, the OTA's kernel is 9.9 + 19.2j uS/V against 8.8 uS/V from the sweep,
+  because the slices' tail nodes and the mirror are not quick against the carrier. Fix: the OTA's second- and
+  third-order kernels come from 50 mV carriers on P, on N and Z, on both and on both inverted, at ten codes,
+  and are spread over the codes per unit of tail current. The DC sweep stays for gm3/gm alone. Run: model
+  bench at tt, ss_hot and ff_cold against the thd bench's records, then HD2 within 0.5 dB at every code at tt
+  and ff_cold and within 2.6 dB at ss_hot.
