@@ -36,12 +36,12 @@ figures (model_blocks.json) and the per-code comparison (model_codes.csv) in its
 Distortion is carried as a weakly nonlinear model to the third harmonic. The OTA's harmonic currents are
 kernels at the carrier in both inputs, Iz2 = (K20 Vp^2 + K11 Vp Vn + K02 Vn^2)/2 and likewise to the third
 order, because the pair's tails follow the common level and its nodes are not quick against 1 MHz (its DC
-curve gives a second-order term that misses the high codes' HD2 by 13 dB or more). P carries Vin and N
-carries Vz, and the harmonic currents close the N-Z loop on the integrating node, with the second-order
-kernels acting on Z's second harmonic in the third. The kernels are taken at codes 0, 7, ..., 63 and spread
-over the codes in proportion to the tail current. The CCII adds W harmonics in proportion to Ix^2 and Ix^3, and the buffer OUT harmonics in
-proportion to Vw^2 and Vw^3. Both of those were measured with a 100 mV carrier, so the records at other
-amplitudes scale them as the amplitude's square and cube. The record names the block whose harmonics are
+curve gives a second-order term that misses the high codes' HD2 by 13 dB or more). P carries Vin and N carries
+Vz, and the harmonic currents close the N-Z loop on the integrating node, with the second-order kernels acting
+on Z's second harmonic in the third. The kernels are taken at codes 0, 7, ..., 63 and spread over the codes in
+proportion to the tail current. The CCII adds W harmonics in proportion to Ix^2 and Ix^3, and the buffer OUT
+harmonics in proportion to Vw^2 and Vw^3. Both of those were measured with a 100 mV carrier, so the records at
+other amplitudes scale them as the amplitude's square and cube. The record names the block whose harmonics are
 largest at each code.
 
 Noise sums each block's density through its gain to OUT: the OTA's current through 1/(y_nz + y_c) and the
