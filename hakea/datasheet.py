@@ -637,8 +637,9 @@ def section_distortion(code_plot, amplitude_plot, records, thd_corners, values, 
     return f"""## Distortion
 
 The transistor-level THD row is {fmt(value)} dB at its worst ({where}), over every code and both IN DC levels
-at 100 mV peak. The curves below are the model's, {corners}. The table gives the largest THD over the codes at each amplitude and the block whose harmonics are
-largest there.
+at 100 mV peak. The curves below are the model's, {corners}, and the model's records
+(`make model`) carry every corner. The table gives the model's largest THD over the codes at each amplitude and
+the block whose harmonics are largest there.
 
 {thd_summary(records, thd_corners)}
 
@@ -660,8 +661,8 @@ def section_noise(plot, records, values, specs):
     return f"""## Noise
 
 Output noise is integrated from 0.1 to 10 MHz. The dynamic range row, from the noise bench over every code, is
-{fmt(value)} dB ({where}). The table splits the noise at each recorded code by block, and the plot shows the
-densities, with each block's share at the noisiest code.
+{fmt(value)} dB ({where}). The table splits the model's output noise at typical at each recorded code by block,
+and the plot shows the model's densities, with each block's share at the noisiest code.
 
 {table(("code", "total (uV rms)") + tuple(f"{name} (uV rms)" for name in NOISE_BLOCKS) + ("DR at 100 mV peak (dB)",), rows)}
 

@@ -118,8 +118,9 @@ step is 2.2 degrees (ff_cold). The dotted lines mark 80 and 100 degrees and the 
 ## Distortion
 
 The transistor-level THD row is -52.53 dB at its worst (ss_hot), over every code and both IN DC levels
-at 100 mV peak. The curves below are the model's, at tt and at ss_hot, the corner where the row is worst. The table gives the largest THD over the codes at each amplitude and the block whose harmonics are
-largest there.
+at 100 mV peak. The curves below are the model's, at tt and at ss_hot, the corner where the row is worst, and the model's records
+(`make model`) carry every corner. The table gives the model's largest THD over the codes at each amplitude and
+the block whose harmonics are largest there.
 
 | corner | amplitude (mV peak) | largest THD (dB) | at code | HD2 (dB) | HD3 (dB) | largest harmonics in |
 |---|---|---|---|---|---|---|
@@ -139,8 +140,8 @@ largest there.
 ## Noise
 
 Output noise is integrated from 0.1 to 10 MHz. The dynamic range row, from the noise bench over every code, is
-58.56 dB (tt). The table splits the noise at each recorded code by block, and the plot shows the
-densities, with each block's share at the noisiest code.
+58.56 dB (tt). The table splits the model's output noise at typical at each recorded code by block,
+and the plot shows the model's densities, with each block's share at the noisiest code.
 
 | code | total (uV rms) | ota (uV rms) | ccii (uV rms) | r12 (uV rms) | buffer (uV rms) | DR at 100 mV peak (dB) |
 |---|---|---|---|---|---|---|
