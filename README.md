@@ -95,7 +95,7 @@ beyond -46 dB, from the P and N halves of the CCII's W copy. The locked THD row 
 a failed row; it stays open on the pending list (thd_mismatch).
 
 Wake-up is read in eighths of a carrier period after EN rises. The last CI run (`.ci/run` on a clean clone,
-8 cores) took 37 minutes. Most of it is the phase bench's 30 mismatch samples, whose every code's operating
+8 cores) took 38 minutes. Most of it is the phase bench's 30 mismatch samples, whose every code's operating
 point falls back to gmin stepping (doc/design_review.rst, R13); the model bench at five corners and its
 planted fault add about 6 minutes.
 
