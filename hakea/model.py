@@ -14,6 +14,8 @@ import math
 
 import numpy as np
 
+from hakea import measure
+
 CARRIER = 1e6
 CODES = 64
 BOLTZMANN = 1.380649e-23
@@ -118,7 +120,7 @@ def response(blocks):
 
 
 def lag_deg(blocks):
-    return np.mod(-np.degrees(np.angle(response(blocks))), 360.0)
+    return measure.lag_deg(response(blocks))
 
 
 def gain_db(blocks):
@@ -190,16 +192,11 @@ def output_noise_rms(blocks):
     """Output noise over the band, every code."""
     densities = noise_densities(blocks)
     total = np.sqrt(sum(part ** 2 for part in densities.values()))
-    grid = np.geomspace(*NOISE_BAND, 2000)
-    freq = blocks.noise_freq
-    if freq[0] > NOISE_BAND[0] * (1 + 1e-9) or freq[-1] < NOISE_BAND[1] * (1 - 1e-9):
-        raise ModelError("the noise records miss part of the band")
-    power = [np.exp(np.interp(np.log(grid), np.log(freq), np.log(row ** 2))) for row in total]
-    return np.sqrt(np.trapezoid(power, grid, axis=1))
+    return np.array([measure.integrated_rms(blocks.noise_freq, row, *NOISE_BAND) for row in total])
 
 
 def dynamic_range_db(blocks, peak=0.1):
-    return 20 * np.log10(peak / math.sqrt(2) / output_noise_rms(blocks))
+    return np.array([measure.dynamic_range_db(peak, rms) for rms in output_noise_rms(blocks)])
 
 
 # DRIFT

@@ -15,8 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hakea import bench, measure, model, posts
-from hakea.corners import ROOT, kit_models
+from hakea import bench, measure, model, posts, spice
+from hakea.corners import ROOT
 
 DECKS = ROOT / "benches" / "model"
 MACRO_HALVES = ((0, 32), (32, 64))
@@ -34,10 +34,7 @@ def prepare(run):
         if Path(source).resolve() != (run / name).resolve():
             shutil.copyfile(source, run / name)
     bench.require_kit(run)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted((kit_models() / "osdi").glob("*.osdi"))]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (run / ".spiceinit").write_text("\n".join(lines) + "\n")
+    spice.spiceinit(run, sourcepath=ROOT)
 
 
 def deck_text(source, control=None):
@@ -101,11 +98,12 @@ def complex_column(data, column):
     return data[:, 3 * column + 1] + 1j * data[:, 3 * column + 2]
 
 
-def spectrum(run, name, rows):
-    data = bench.table(run, name, 2)
-    if len(data) != rows:
-        raise bench.BenchError(f"{name}: {len(data)} rows, expected {rows}")
-    return data[:, 0], data[:, 1]
+def spectrum(run, name, freq):
+    """A noise density written on the frequency grid FREQ."""
+    data = bench.table(run, name, 2, rows=len(freq))
+    if not np.allclose(data[:, 0], freq, rtol=1e-6):
+        raise bench.BenchError(f"{name}: another frequency grid than the OTA's")
+    return data[:, 1]
 
 
 def phasors(time, value, harmonics=3):
@@ -233,14 +231,9 @@ def blocks_of(run):
     figures.update(ota_figures(run))
     figures.update(ccii_figures(run, figures["r2"]))
     figures.update(buffer_figures(run))
-    rows = len(figures["noise_freq"])
-    figures["ccii_noise"] = spectrum(run, "ccii_noise_w.txt", rows)[1]
-    figures["r1_noise"] = spectrum(run, "r1_noise.txt", rows)[1]
-    figures["r2_noise"] = spectrum(run, "r2_noise.txt", rows)[1]
-    figures["buffer_noise"] = spectrum(run, "buffer_noise.txt", rows)[1]
-    for name in ("ccii_noise_w.txt", "r1_noise.txt", "r2_noise.txt", "buffer_noise.txt"):
-        if not np.allclose(bench.table(run, name, 2)[:, 0], figures["noise_freq"], rtol=1e-6):
-            raise bench.BenchError(f"{name}: another frequency grid than the OTA's")
+    for field, name in (("ccii_noise", "ccii_noise_w.txt"), ("r1_noise", "r1_noise.txt"), ("r2_noise", "r2_noise.txt"),
+                        ("buffer_noise", "buffer_noise.txt")):
+        figures[field] = spectrum(run, name, figures["noise_freq"])
     return model.Blocks(temp_c=float(os.environ["SIGNOFF_TEMP"]), **figures)
 
 
@@ -275,7 +268,7 @@ def load(path):
             value = np.asarray(value["re"]) + 1j * np.asarray(value["im"])
             value = value if value.ndim else complex(value)
         elif isinstance(value, list):
-            value = tuple(value) if field.endswith("_hd") else np.asarray(value, float)
+            value = np.asarray(value, float)
         figures[field] = value
     for field in ("ccii_hd", "buffer_hd"):
         figures[field] = tuple(complex(value) for value in figures[field])

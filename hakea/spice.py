@@ -14,13 +14,18 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"could not find a valid modelname|unknown subckt", re.I | re.M)
 
 
-def spiceinit(folder):
-    """A start-up file that loads the kit's compact models and keeps ngspice on one thread."""
+def spiceinit(folder, sourcepath=None):
+    """A start-up file that loads the kit's compact models and keeps ngspice on one thread.
+
+    SOURCEPATH, if given, is where ngspice also looks for the files that a deck includes.
+    """
     osdi = sorted((kit_models() / "osdi").glob("*.osdi"))
     if not osdi:
         raise RuntimeError("the kit ships no compiled models")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {path}" for path in osdi]
+    if sourcepath is not None:
+        lines.append(f"setcs sourcepath = ( $sourcepath '{sourcepath}' )")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from hakea import bench, model, model_bench
+from hakea import bench, measure, model, model_bench
 
 CODES = model.CODES
 FREQ = np.geomspace(1e5, 1e7, 21)
@@ -24,10 +24,6 @@ def ideal(**changes):
                    source_ohm=0.0)
     figures.update(changes)
     return model.Blocks(**figures)
-
-
-def lag_of(response):
-    return np.mod(-np.degrees(np.angle(response)), 360.0)
 
 
 # PHASE AND GAIN
@@ -58,7 +54,7 @@ def test_inverted_copy_gives_the_wrong_sign():
     s = 1j * OMEGA
     inverted = model.response(ideal(alpha=-1 + 0j))
     assert inverted == pytest.approx((GM + 3 * s * C) / (GM + s * C), rel=1e-9)
-    assert np.min(np.abs(lag_of(inverted) - model.lag_deg(ideal()))) > 10
+    assert np.min(np.abs(measure.lag_deg(inverted) - model.lag_deg(ideal()))) > 10
 
 
 def test_source_sees_half_r1_times_one_plus_gm_over_sc():
