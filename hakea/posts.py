@@ -139,11 +139,15 @@ def wakeup(folder):
     bench.emit("t_wake_us", max(times) * 1e6)
 
 
-def injections(folder, name, blocks=1):
+def injections(folder, name, blocks=1, probe_resistor=True):
     """Worst margins of one probe's loop, one block of rows a case.
 
     NAME_voltage.txt holds v(x) and v(y) of the voltage run; NAME_current.txt the current that the current
-    run sends into the loaded side y (of a unit injection).
+    run sends into the loaded side (of a unit injection). With PROBE_RESISTOR the one volt is injected as a
+    current across a probe resistor between x and y, the Norton form of a source in series with it, so the
+    break lies between that source and the resistor: the loaded side is the source's inner node, v(x) plus
+    the one volt, and the resistor and the gate behind it stay in the loop as they are in the current run.
+    Without it, y is the far side of a plain series source.
     """
     voltage = bench.table(folder, f"{name}_voltage.txt", 6)
     current = bench.table(folder, f"{name}_current.txt", 3)
@@ -151,11 +155,14 @@ def injections(folder, name, blocks=1):
         raise bench.BenchError(f"{name}: the probe's two runs do not match")
     cases = []
     for run_v, run_i in zip(np.split(voltage, blocks), np.split(current, blocks)):
-        driving, loaded = run_v[:, 1] + 1j * run_v[:, 2], run_v[:, 4] + 1j * run_v[:, 5]
-        # The probe must have injected one volt in series: a probe resistor other than the bench's copy
-        # would scale the injection and the current split alike.
-        if abs(abs(loaded[0] - driving[0]) - 1.0) > 0.02:
-            raise bench.BenchError(f"{name}: the probe injected {abs(loaded[0] - driving[0]):.3g} V, not 1 V")
+        driving, far = run_v[:, 1] + 1j * run_v[:, 2], run_v[:, 4] + 1j * run_v[:, 5]
+        # The probe must have injected one volt: a probe resistor other than the bench's copy would scale
+        # the injection and the current split alike. At the lowest frequency no current flows into the
+        # gate, so all of the volt stands between x and y.
+        drop = driving[0] - far[0]
+        if abs(abs(drop) - 1.0) > 0.02:
+            raise bench.BenchError(f"{name}: the probe injected {abs(drop):.3g} V, not 1 V")
+        loaded = driving - np.sign(drop.real) if probe_resistor else far
         into_load = run_i[:, 1] + 1j * run_i[:, 2]
         loop = measure.double_injection(-driving / loaded, (1.0 - into_load) / into_load)
         cases.append(measure.worst_margin(run_v[:, 0], loop))
@@ -163,7 +170,7 @@ def injections(folder, name, blocks=1):
 
 
 def loop(folder):
-    ota = injections(folder, "ota", CODES)
+    ota = injections(folder, "ota", CODES, probe_resistor=False)
     bench.save_parts(folder, "loop_ota_codes.csv", "code,pm_deg,ugf_hz,crossings",
                      [(code, *case) for code, case in enumerate(ota)])
     bench.emit("ota_pm_deg", min(case[0] for case in ota))

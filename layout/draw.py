@@ -5,7 +5,7 @@ import traceback
 
 from layout import kit, passives
 
-CORE = ["hs_ota", "hs_ccii", "hs_r12", "hs_cint"]
+CELLS = ["hs_ota", "hs_ccii", "hs_r12", "hs_cint", "hs_ls", "hs_bias", "hs_dac", "hs_buf", "hs_pd"]
 
 
 def drawer(name):
@@ -20,10 +20,10 @@ def drawer(name):
 def main(names):
     explicit = bool(names)
     failed = []
-    for name in names or CORE:
-        function = drawer(name) if name in CORE else None
+    for name in names or CELLS:
+        function = drawer(name) if name in CELLS else None
         if function is None:
-            if explicit or name not in CORE:
+            if explicit or name not in CELLS:
                 print(f"{name}: no layout script", file=sys.stderr)
                 failed.append(name)
             else:

@@ -343,6 +343,34 @@ def test_probe_post_reads_the_two_pole_margin(tmp_path, monkeypatch):
     assert margin == pytest.approx(51.8 - 5.7, abs=0.3)
 
 
+def resistor_probe_files(folder, name):
+    """A two-pole amplifier (1e4, poles at 10 kHz and 100 MHz, 500 ohm out) whose output x reaches its
+    input through the probe: one volt as a current across a 500 ohm probe resistor into a 159 fF gate."""
+    s = 2j * np.pi * PROBE_FREQ
+    gain = 1e4 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 1e8)))
+    r_out, r_probe, c_gate = 500.0, 500.0, 1 / (2 * np.pi * 1e9 * 1e3)
+    gate = 1 / (gain + 1 + s * c_gate * (r_probe + r_out))
+    x = gate * (1 + s * r_probe * c_gate) - 1
+    np.savetxt(folder / f"{name}_voltage.txt",
+               np.column_stack([PROBE_FREQ, x.real, x.imag, PROBE_FREQ, gate.real, gate.imag]))
+    gate = r_out / (gain + 1 + s * c_gate * (r_probe + r_out))
+    into_load = s * c_gate * gate
+    np.savetxt(folder / f"{name}_current.txt", np.column_stack([PROBE_FREQ, into_load.real, into_load.imag]))
+
+
+def test_probe_post_keeps_the_probe_resistor_in_the_loop(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path, monkeypatch)
+    resistor_probe_files(folder, "ccii")
+    margin, crossing, count = posts.injections(folder, "ccii")[0]
+    # T = gain / (1 + s 159 fF (500 + 500) ohm): unity near 78.4 MHz, so the margin is
+    # 180 - 90 - atan(0.784) - atan(0.0784) = 47.4 degrees
+    assert count == 1
+    assert crossing == pytest.approx(78.4e6, rel=0.01)
+    assert margin == pytest.approx(47.4, abs=0.5)
+    # read behind the resistor, the voltage run misses the resistor's pole with the gate: 49.6 degrees
+    assert posts.injections(folder, "ccii", probe_resistor=False)[0][0] > margin + 1.5
+
+
 def test_probe_post_refuses_a_scaled_injection(tmp_path, monkeypatch):
     folder = run_folder(tmp_path, monkeypatch)
     probe_files(folder, "ccii", scale=0.25)
