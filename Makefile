@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hakea.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+EXTRACTED := hs_ota hs_ccii hs_dac hs_bias hs_ls hs_pd hs_buf
 MACRO_BENCHES := thd phase loop noise function wakeup pd
 BLOCK_BENCHES := ota_block ccii_block buf_block ls_block pd_block
 PACKAGES := build/packages.stamp
@@ -28,13 +29,14 @@ test: $(PACKAGES)
 tables: $(PACKAGES)
 	$(PYTHON) -m hakea.tables
 
-# The drawn core: build/gds/CELL.gds and doc/layout_CELL.png
+# The drawn cells: build/gds/CELL.gds and doc/layout_CELL.png
 layout: $(PACKAGES)
 	$(PYTHON) -m layout.draw
 
-# The drawn VDCC's extracted netlists with their parallel fingers merged, which the macro benches simulate
+# The drawn cells' extracted netlists with their parallel fingers merged and pre_layout=1, which the macro
+# benches simulate (every drawn leaf that holds a transistor)
 extract: $(PACKAGES) layout
-	for cell in hs_ota hs_ccii; do \
+	for cell in $(EXTRACTED); do \
 	  $(SIGNOFF) extract signoff/$$cell.toml $$cell && \
 	  $(PYTHON) -m hakea.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
@@ -47,11 +49,14 @@ typical: $(PACKAGES) extract
 corners: $(PACKAGES) extract
 	for bench in $(MACRO_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
-# The mismatch rows (phase bench, 30 samples at typical) and records (function and thd benches, benches/mc.toml)
+# The mismatch rows (phase bench, 30 samples at typical) and records (function, thd_short and thd benches,
+# benches/mc.toml); thd_ratios prints the W copy's current ratios beside THD on the schematic
 mc: $(PACKAGES) extract
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) phase --corner tt --samples 30 -j $(CORES) --out build/mc/phase || status=1; \
 	$(SIGNOFF) sim benches/mc.toml function --corner tt --samples 30 -j $(CORES) --out build/mc/function || status=1; \
+	$(SIGNOFF) sim benches/mc.toml thd_short --corner tt,$(THD_WORST) --samples 30 -j $(CORES) --out build/mc/thd_short || status=1; \
+	$(SIGNOFF) sim benches/mc.toml thd_ratios --schematic --corner tt --samples 10 -j $(CORES) --out build/mc/thd_ratios || status=1; \
 	$(SIGNOFF) sim benches/mc.toml thd --corner tt,$(THD_WORST) --samples 10 -j $(CORES) --out build/mc/thd || status=1; \
 	exit $$status
 
@@ -69,9 +74,21 @@ crossings: $(PACKAGES) extract
 	$(SIGNOFF) sim benches/crossings.toml thd phase loop --corner $(MACRO_CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/macro || status=1; \
 	exit $$status
 
-# Every configuration in signoff/, each to the end even when one fails
+# Every configuration in signoff/, each to the end even when one fails. The small ones run one core each
+# beside the macro's, and their logs are printed after it.
 signoff: $(PACKAGES) extract
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build/logs; status=0; pids=""; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config -j 1 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$pids; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 # The model fitted at every corner, and its records: phase against code, THD against amplitude and code,
 # output noise density (build/records)

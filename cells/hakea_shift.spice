@@ -20,14 +20,4 @@ XVDCC IN z z x w tb t0 t1 t2 t3 t4 t5 ibc run run_b VDD VSS hs_vdcc
 XR12 x w IN VSS hs_r12
 XCINT z VSS hs_cint
 XBUF w OUT ibb run run_b VDD VSS hs_buf
-
-* WIRE LOADS BETWEEN BLOCKS
-* The tails, NB, IBC and IBB carry their routing in the leaf cells that drive them.
-Cw_z z VSS 20f ; about 100 um of Metal3, OTA to the capacitor and the CCII
-Cw_x x VSS 10f ; about 50 um of Metal2, CCII to R1
-Cw_w w VSS 20f ; about 100 um of Metal2, CCII to R2 and the buffer
-Cw_in IN VSS 30f ; about 150 um of Metal2, pin to the pair and R1, R2
-Cw_out OUT VSS 20f ; about 100 um of Metal2, buffer to the pin
-Cw_run run VSS 60f ; about 300 um of Metal1 to every block
-Cw_run_b run_b VSS 60f ; about 300 um of Metal1 to every block
 .ends

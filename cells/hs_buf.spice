@@ -26,7 +26,7 @@ XNA mirror mirror VSS VSS sg13_hv_nmos w=14.6u l=3.5u ng=4 ; load, budget B5
 XNB drive mirror VSS VSS sg13_hv_nmos w=14.6u l=3.5u ng=4 ; load, budget B5
 * The loop probes of the testbench sit across the two small resistors below.
 XRF OUT feedback VSS rppd w=2u l=1u b=0 ; outer loop probe point
-XRZ drive drive_zero VSS rppd w=2u l=2u b=0 ; 290 ohm, 100 MHz zero, budget B8
+XRZ drive drive_zero VSS rppd w=2u l=4u b=0 ; 552 ohm, 53 MHz zero, budget B8
 XCF drive_zero VSS cap_cmim w=60u l=60u ; compensation 5.4 pF, budget B8
 
 * FOLDED FLIPPED VOLTAGE FOLLOWER
@@ -45,11 +45,4 @@ XQK sink_feed ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XQC cascode_feed ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XQM mirror ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* WIRING
-Cw_drive drive VSS 8f ; about 40 um of Metal2
-Cw_fold fold VSS 6f ; about 30 um of Metal2
-Cw_shunt shunt VSS 6f ; about 30 um of Metal2
-Cw_out OUT VSS 15f ; about 80 um of Metal3
-Cw_pair_a pair_a VSS 5f ; about 25 um of Metal2
-Cw_pair_f pair_f VSS 5f ; about 25 um of Metal2
 .ends

@@ -2,7 +2,6 @@
 
 * UNIT SOURCES
 * 5u/4u at 1.96 uA: gm/ID about 9.2, VDsat 0.19 V (budget O10, O11)
-XDUMMY1 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 
 * base, 25 units
 XBASE01 base NB VSS VSS sg13_hv_nmos w=5u l=4u ng=1
@@ -106,7 +105,29 @@ XBIT5U30 drain5 NB VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 XBIT5U31 drain5 NB VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 XBIT5U32 drain5 NB VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 
-XDUMMY2 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+* DUMMIES
+* one at each end of the nine rows
+XDUMMY01 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY02 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY03 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY04 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY05 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY06 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY07 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY08 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY09 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY10 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY11 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY12 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY13 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY14 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY15 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY16 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY17 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY18 VSS VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+* Bit 0 and the odd base unit beside the centre each share their drain strip with one of these.
+XDUMMYB base VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XDUMMY0 drain0 VSS VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 
 * DRAIN SWITCHES
 * 0.5 um a unit, 5 mV drop at 3.0 V (budget O12)
@@ -118,13 +139,4 @@ XSW3 T3 D3 drain3 VSS sg13_hv_nmos w=4u l=0.45u ng=2
 XSW4 T4 D4 drain4 VSS sg13_hv_nmos w=8u l=0.45u ng=4
 XSW5 T5 D5 drain5 VSS sg13_hv_nmos w=16u l=0.45u ng=8
 
-* WIRING
-Cw_nb NB VSS 60f ; about 350 um of Metal2 along the unit row
-Cw_tb TB VSS 10f ; about 60 um of Metal2 to the pair
-Cw_t0 T0 VSS 10f ; about 60 um of Metal2 to the pair
-Cw_t1 T1 VSS 10f ; about 60 um of Metal2 to the pair
-Cw_t2 T2 VSS 10f ; about 60 um of Metal2 to the pair
-Cw_t3 T3 VSS 10f ; about 60 um of Metal2 to the pair
-Cw_t4 T4 VSS 10f ; about 60 um of Metal2 to the pair
-Cw_t5 T5 VSS 10f ; about 60 um of Metal2 to the pair
 .ends

@@ -15,8 +15,4 @@ XYP Y left VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XYN Y left VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XBP YB right VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XBN YB right VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-
-* WIRING
-Cw_left left VSS 2f ; about 10 um of Metal1
-Cw_right right VSS 2f ; about 10 um of Metal1
 .ends

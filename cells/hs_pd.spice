@@ -33,8 +33,4 @@ XZN Z ENB VREF VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XZP Z EN VREF VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XHN OUT ENB VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XHP OUT EN VREF VDD sg13_hv_pmos w=4u l=0.4u ng=1
-
-* WIRING
-Cw_en EN VSS 20f ; about 100 um of Metal2 inside the cell
-Cw_enb ENB VSS 20f ; about 100 um of Metal2 inside the cell
 .ends

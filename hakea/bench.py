@@ -91,11 +91,11 @@ def save_parts(run, name, header, rows):
     np.savetxt(run / name, np.asarray(rows, float), delimiter=",", header=header, comments="", fmt="%.6g")
 
 
-def main(measure):
+def main(measure, devices=KIT_DEVICES):
     """Runs MEASURE(run folder) and turns any failure into a message and exit status 1."""
     try:
         run = folder()
-        require_kit(run)
+        require_kit(run, devices)
         require_clean_log(run)
         measure(run)
     except Exception as error:  # every failure must stop the bench, whatever raised it

@@ -105,7 +105,9 @@ def settle_time(time, out, source, freq, start, final_periods=2, phase_tol=2.0, 
     """Time from START until one-period fits of lag and gain stay within the tolerances of their final values.
 
     The final values come from the last FINAL_PERIODS whole periods. The one-period window steps back from the
-    end of the record by 1/STEPS of a period, so the time resolves to that step.
+    end of the record by 1/STEPS of a period, so the time resolves to that step. A one-period fit reads the
+    envelope at its window's centre, so the time is the centre of the first window from which every later
+    window holds: its start would read a slow envelope half a period early, and its end half a period late.
     """
     time = np.asarray(time, float)
     count = int(np.floor((time[-1] - start) * freq + 1e-9))
@@ -122,7 +124,7 @@ def settle_time(time, out, source, freq, start, final_periods=2, phase_tol=2.0, 
         settled = index
     if settled is None:
         raise MeasureError("not settled even in the last period")
-    return settled / (steps * freq), final_lag, final_gain
+    return settled / (steps * freq) + 0.5 / freq, final_lag, final_gain
 
 
 # NOISE

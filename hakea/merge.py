@@ -4,6 +4,10 @@ Magic writes every gate finger as its own transistor (hs_ota 286, hs_ccii 213), 
 a macro bench pays for each. Fingers that share drain, gate, source, bulk, model and length become one device
 with the sum of their widths, junction areas and perimeters. A transistor with every terminal on one net (a
 tied dummy) is dropped, as LVS drops it. Every other line, the extracted capacitances among them, is kept.
+
+Every transistor is written with pre_layout=1. Magic writes pre_layout=0, which drops the gate's overlap
+charge, and adds back only the part of it that it extracts as wire capacitance (about 5.5 fF of the 27 fF on
+each side of the CCII pair). With the flag set, a few fF of fringe count twice, which is the safe side.
 """
 
 import re
@@ -52,6 +56,7 @@ def merge(lines):
             kept.append(line)
             continue
         name, drain, gate, source, bulk, model, numbers, extra = device(line)
+        extra["pre_layout"] = "1"
         if drain == gate == source == bulk:
             continue
         key = (model.lower(), gate, bulk, frozenset((drain, source)), round(numbers["l"] * 1e12),

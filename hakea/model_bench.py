@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hakea import bench, measure, model, posts, spice
+from hakea import bench, measure, model, posts, spice, sweep
 from hakea.corners import ROOT
 
 DECKS = ROOT / "benches" / "model"
@@ -84,12 +84,19 @@ def simulate_all(run):
     resistors = bench.table(run, "passives_dc.txt", 8, rows=1)
     (run / "passives.inc").write_text(f".param r1={0.1 / resistors[0, 1]:.6g} r2={0.1 / resistors[0, 3]:.6g}\n")
 
-    jobs = [(f"macro_{first}", deck_text(ROOT / "benches" / "phase.sp", macro_control(first, last)))
-            for first, last in MACRO_HALVES]
-    jobs += [(name, deck_text(DECKS / f"{name}.sp")) for name in ("ota_tran", "ota", "ccii", "ccii_noise", "buffer")]
+    jobs = [(simulate, run, name, deck_text(DECKS / f"{name}.sp"))
+            for name in ("ota_tran", "ota", "ccii", "ccii_noise", "buffer")]
     with ThreadPoolExecutor(WORKERS) as pool:
-        for done in [pool.submit(simulate, run, name, text) for name, text in jobs]:
+        for done in [pool.submit(macro, run)] + [pool.submit(*job) for job in jobs]:
             done.result()
+
+
+def macro(run):
+    """The phase deck's codes in two halves, from the operating points that hakea.sweep learns first."""
+    source = ROOT / "benches" / "phase.sp"
+    sweep.learn(run, source)
+    for first, last in MACRO_HALVES:
+        simulate(run, f"macro_{first}", sweep.with_nodesets(deck_text(source, macro_control(first, last))))
 
 
 # BLOCK FIGURES

@@ -67,6 +67,7 @@ def function(folder):
 
 
 THD_FIRST, THD_STEP = 4e-6, 3e-6
+THD_PEAK = 0.1  # least carrier at IN
 
 
 def thd_window(code):
@@ -77,16 +78,38 @@ def thd_window(code):
 def thd(folder):
     rows = []
     for offset in OFFSETS:
-        time, (src, out, *bits, vdd) = bench.traces(folder, f"thd_{offset}.txt", 3 + BITS)
+        time, (pin, out, *bits, vdd) = bench.traces(folder, f"thd_{offset}.txt", 3 + BITS)
         for code in range(CODES):
             start = thd_window(code)
             inside = (time >= start) & (time < start + 1 / CARRIER - 5e-9)
             if not np.any(inside):
                 raise bench.BenchError(f"thd_{offset}.txt: no samples where code {code} is analysed")
             require_code(f"thd_{offset}.txt", code, [bit[inside] for bit in bits], np.min(vdd[inside]))
-            rows.append((float(offset), code, measure.thd_db(time, out, CARRIER, start, 1)))
-    bench.save_parts(folder, "thd_codes.csv", "in_offset_v,code,thd_db", rows)
+            peak = measure.sine_fit(time, pin, CARRIER, start, 1)[0]
+            if peak < THD_PEAK:
+                raise bench.BenchError(f"thd_{offset}.txt: {peak * 1e3:.1f} mV peak at IN for code {code}, "
+                                       f"under {THD_PEAK * 1e3:.0f} mV")
+            rows.append((float(offset), code, peak * 1e3, measure.thd_db(time, out, CARRIER, start, 1)))
+    bench.save_parts(folder, "thd_codes.csv", "in_offset_v,code,in_peak_mv,thd_db", rows)
+    bench.emit("thd_max_db", max(row[3] for row in rows))
+    bench.emit("thd_in_peak_min_mv", min(row[2] for row in rows))
+
+
+def thd_short(folder):
+    """THD at code 0 over the fourth period after the start, at both IN levels."""
+    rows = []
+    for offset in OFFSETS:
+        time, (pin, out, *bits, vdd) = bench.traces(folder, f"thd_short_{offset}.txt", 3 + BITS)
+        start = 3 / CARRIER
+        inside = time >= start
+        require_code(f"thd_short_{offset}.txt", 0, [bit[inside] for bit in bits], np.min(vdd[inside]))
+        peak = measure.sine_fit(time, pin, CARRIER, start, 1)[0]
+        if peak < THD_PEAK:
+            raise bench.BenchError(f"thd_short_{offset}.txt: {peak * 1e3:.1f} mV peak at IN, under {THD_PEAK * 1e3:.0f} mV")
+        rows.append((float(offset), peak * 1e3, measure.thd_db(time, out, CARRIER, start, 1)))
+    bench.save_parts(folder, "thd_short_cases.csv", "in_offset_v,in_peak_mv,thd_db", rows)
     bench.emit("thd_max_db", max(row[2] for row in rows))
+    bench.emit("in_peak_min_mv", min(row[1] for row in rows))
 
 
 def noise(folder):
@@ -203,9 +226,14 @@ def loop(folder):
     bench.emit("buf_pm_deg", min(margins["outer"], margins["inner"]))
 
 
-BENCHES = {"phase": phase, "function": function, "thd": thd, "noise": noise, "pd": pd, "wakeup": wakeup, "loop": loop}
+def block(folder):
+    """A block bench prints its own figures: its post only refuses a run that the checks of main refuse."""
+
+
+BENCHES = {"block": block, "thd_short": thd_short, "phase": phase, "function": function, "thd": thd, "noise": noise, "pd": pd, "wakeup": wakeup, "loop": loop}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         sys.exit(f"usage: python3 -m hakea.posts {{{','.join(BENCHES)}}}")
-    bench.main(BENCHES[sys.argv[1]])
+    name = sys.argv[1]
+    bench.main(BENCHES[name], ("sg13_hv_nmos", "sg13_hv_pmos") if name == "block" else bench.KIT_DEVICES)

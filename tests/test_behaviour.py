@@ -35,13 +35,13 @@ def test_a_lag_step_settles_where_the_one_period_fit_comes_within_two_degrees():
     source = VREF + 0.1 * np.sin(2 * np.pi * FREQ * time)
     out = settling_sine(time, 4e-6, 96.0, 90.0, 0.5e-6)
     # the fit over one period reads about the mean error, 6 tau (1 - exp(-2)) exp(-t / tau) / T, which is
-    # 2 degrees at 0.13 us, so the first eighth-period window inside is the one from 0.25 us
+    # 2 degrees at 0.13 us, so the first eighth-period window inside is the one from 0.25 us, centred on 0.75 us
     periods, lag, gain = behaviour.settle_periods(time, out, source, 4e-6)
-    assert periods == pytest.approx(0.25, abs=0.01)
+    assert periods == pytest.approx(0.75, abs=0.01)
     assert lag == pytest.approx(90.0, abs=0.01)
     assert gain == pytest.approx(1.0, abs=1e-4)
     slower, _, _ = behaviour.settle_periods(time, settling_sine(time, 4e-6, 96.0, 90.0, 1e-6), source, 4e-6)
-    assert slower >= 2 * periods
+    assert slower - 0.5 >= 2 * (periods - 0.5)  # window starts
 
 
 def test_a_record_that_never_settles_is_refused():
@@ -77,7 +77,8 @@ def test_code_step_post_reads_each_step(tmp_path, monkeypatch, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["lag_step_0_1_deg"]) == pytest.approx(-6.0, abs=0.02)
     assert float(figures["lag_step_62_63_deg"]) == pytest.approx(-0.5, abs=0.02)
-    assert float(figures["settle_62_63_periods"]) == 0
+    # a step inside the tolerances reads as settled in the first window, at its centre
+    assert float(figures["settle_62_63_periods"]) == 0.5
     assert float(figures["settle_0_1_periods"]) < float(figures["settle_31_32_periods"])
     assert float(figures["settle_fine_31_32_periods"]) > float(figures["settle_31_32_periods"])
     assert (folder / "code_step_cases.csv").is_file()
@@ -124,8 +125,8 @@ def test_overload_post_reads_each_code(tmp_path, monkeypatch, capsys, slow):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     fast = 63 - slow
     assert float(figures[f"recovery_{slow}_periods"]) > 2 * float(figures[f"recovery_{fast}_periods"])
-    # the gain error, 0.2 exp(-t / tau) averaged over a period, is 0.2 dB about 1.7 us after the burst
-    assert float(figures[f"recovery_{slow}_periods"]) == pytest.approx(1.7, abs=0.2)
+    # the gain error, 0.2 exp(-t / tau), is 0.2 dB (2.3 %) 2.16 us after the burst
+    assert float(figures[f"recovery_{slow}_periods"]) == pytest.approx(2.16, abs=0.125)
     assert abs(float(figures[f"lag_shift_{slow}_deg"])) < 0.05
     rows = np.loadtxt(folder / "overload_cases.csv", delimiter=",", skiprows=1)
     assert rows[0, 3] == pytest.approx(20 * np.log10(0.8), abs=0.01)
@@ -168,10 +169,11 @@ def test_cycle_posts_read_the_hold_and_the_settling(tmp_path, monkeypatch, capsy
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["held_0_mv"]) == pytest.approx(2.0, abs=0.01)
     assert float(figures["held_63_mv"]) == pytest.approx(0.5, abs=0.01)
-    # a one-period fit reads about the envelope at the window's centre, 1 - exp(-(t + T/2) / tau), against
-    # 0.997 at the end of the record: with tau = 1.2 us that is 0.2 dB down until 3.9 us after the edge
-    assert float(figures["settle_0_periods"]) == pytest.approx(4.0, abs=0.001)
-    assert float(figures["settle_63_periods"]) < 1.0
+    # a one-period fit reads about the envelope at the window's centre, 1 - exp(-t / tau), against 0.997 at
+    # the end of the record: with tau = 1.2 us that is 0.2 dB down until 4.4 us after the edge, and the
+    # first window centre on the eighth-period grid past it is 4.5 us
+    assert float(figures["settle_0_periods"]) == pytest.approx(4.5, abs=0.001)
+    assert float(figures["settle_63_periods"]) < 1.5
 
 
 @pytest.mark.parametrize("name", ["en_toggle", "vddd_cycle"])

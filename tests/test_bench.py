@@ -183,7 +183,7 @@ def test_noise_post_refuses_a_code_that_the_macro_did_not_latch(tmp_path, monkey
         posts.noise(folder)
 
 
-def counting_record(folder, offset, worst_code, share, order, stuck_bit=None, late=0.0, vdd=3.3):
+def counting_record(folder, offset, worst_code, share, order, stuck_bit=None, late=0.0, vdd=3.3, pin_peak=0.101):
     """The thd bench's counting transient: the macro's bits follow the code LATE seconds after the counter."""
     time = np.linspace(0, 193e-6, 77201)
 
@@ -195,7 +195,8 @@ def counting_record(folder, offset, worst_code, share, order, stuck_bit=None, la
     harmonic = np.where(code == worst_code, share, 0.001)
     out = 1.6 + 0.1 * np.sin(2 * np.pi * 1e6 * time) + harmonic * 0.1 * np.sin(2 * np.pi * order * 1e6 * time)
     bits = [vdd * ((held >> bit) & 1) * (bit != stuck_bit) for bit in range(6)]
-    traces = [1.6 + 0 * time, out, *bits, np.full_like(time, vdd)]
+    pin = 1.6 + pin_peak * np.sin(2 * np.pi * 1e6 * time)
+    traces = [pin, out, *bits, np.full_like(time, vdd)]
     np.savetxt(folder / f"thd_{offset}.txt", np.column_stack([c for trace in traces for c in (time, trace)]))
 
 
@@ -205,9 +206,17 @@ def test_thd_post_takes_the_worst_code(tmp_path, monkeypatch, capsys, worst):
     for offset in ("-0.05", "0.05"):
         counting_record(folder, offset, worst[0] if offset == worst[1] else -1, 0.01, 3)
     posts.thd(folder)
-    name, value = capsys.readouterr().out.strip().split(" = ")
-    assert name == "thd_max_db"
-    assert float(value) == pytest.approx(-40.0, abs=0.01)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["thd_max_db"]) == pytest.approx(-40.0, abs=0.01)
+    assert float(figures["thd_in_peak_min_mv"]) == pytest.approx(101.0, abs=0.1)
+
+
+def test_thd_post_refuses_a_carrier_under_100_mv_at_in(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path, monkeypatch)
+    for offset in ("-0.05", "0.05"):
+        counting_record(folder, offset, 5, 0.01, 2, pin_peak=0.0991)
+    with pytest.raises(bench.BenchError, match="99.1 mV peak at IN for code 0"):
+        posts.thd(folder)
 
 
 @pytest.mark.parametrize("stuck", range(6))
@@ -231,7 +240,8 @@ def test_thd_post_takes_bits_that_settle_within_two_periods(tmp_path, monkeypatc
     for offset in ("-0.05", "0.05"):
         counting_record(folder, offset, 5, 0.01, 2, late=1.5e-6)
     posts.thd(folder)
-    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(-40.0, abs=0.01)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["thd_max_db"]) == pytest.approx(-40.0, abs=0.01)
 
 
 def test_main_turns_failures_into_exit_status(tmp_path, monkeypatch):
@@ -428,9 +438,9 @@ def test_wakeup_post_takes_the_slower_code_from_the_enable_edge(tmp_path, monkey
     for code in (0, 63):
         wakeup_record(folder, code, 1.2e-6 if code == slow else 0.2e-6)
     posts.wakeup(folder)
-    # a one-period fit reads about the envelope at the window's centre: with tau = 1.2 us the window from 4.0 us
-    # after the edge reads -0.206 dB, the one from 4.125 us -0.186 dB
-    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(4.125, abs=0.001)
+    # a one-period fit reads about the envelope at the window's centre: with tau = 1.2 us the window centred
+    # 4.5 us after the edge reads -0.206 dB, the one centred on 4.625 us -0.186 dB
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(4.625, abs=0.001)
 
 
 def test_wakeup_post_refuses_a_run_without_one_enable_edge(tmp_path, monkeypatch):
@@ -439,3 +449,18 @@ def test_wakeup_post_refuses_a_run_without_one_enable_edge(tmp_path, monkeypatch
         wakeup_record(folder, code, 0.2e-6, enable_rises=())
     with pytest.raises(bench.BenchError, match="EN"):
         posts.wakeup(folder)
+
+
+def test_block_post_refuses_a_fallen_back_operating_point(tmp_path, monkeypatch, capsys):
+    log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nTransient op started\n"
+    run_folder(tmp_path, monkeypatch, cells="X1 a b c d sg13_hv_nmos\nX2 a b c d sg13_hv_pmos\n", log=log)
+    with pytest.raises(SystemExit) as stop:
+        bench.main(posts.block, ("sg13_hv_nmos", "sg13_hv_pmos"))
+    assert stop.value.code == 1
+    assert "stepping failed" in capsys.readouterr().err
+
+
+def test_block_post_passes_a_clean_run_of_transistors_only(tmp_path, monkeypatch, capsys):
+    run_folder(tmp_path, monkeypatch, cells="X1 a b c d sg13_hv_nmos\nX2 a b c d sg13_hv_pmos\n")
+    bench.main(posts.block, ("sg13_hv_nmos", "sg13_hv_pmos"))
+    assert capsys.readouterr().err == ""

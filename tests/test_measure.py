@@ -116,22 +116,23 @@ def test_settle_time_of_a_decaying_step():
     source = 0.1 * np.sin(2 * np.pi * FREQ * time)
     out = 0.1 * (1 - np.exp(-time / tau)) * np.sin(2 * np.pi * FREQ * time - np.pi / 2)
     settled, lag, gain = measure.settle_time(time, out, source, FREQ, 0.0)
-    # a one-period fit reads about the envelope at the window's centre, which is within 0.2 dB of final from
-    # tau * ln(1 / (1 - 10**(-0.01))) = 1.89 us: the window centred on 1.875 us fails, the one on 2.0 us holds
-    assert settled == pytest.approx(1.5e-6)
+    # the envelope is within 0.2 dB of final from tau * ln(1 / (1 - 10**(-0.01))) = 1.89 us, and a one-period
+    # fit reads it at the window's centre: the window centred on 1.875 us fails, the one on 2.0 us holds
+    assert settled == pytest.approx(1.89e-6, abs=0.125e-6)
     assert lag == pytest.approx(90.0, abs=0.01)
     assert gain == pytest.approx(1.0, rel=1e-3)
 
 
 def test_settle_time_resolves_an_eighth_of_a_period():
-    # the output is inverted until 2.375 us: the window from 2.25 us still holds an eighth of the wrong sign
+    # the output is inverted until 2.375 us: the window from 2.25 us still holds an eighth of the wrong sign,
+    # the one from 2.375 us holds, and its centre is half a period after the change
     time = np.linspace(0, 12e-6, 48001)
     source = np.sin(2 * np.pi * FREQ * time)
     out = np.where(time < 2.375e-6, -1.0, 1.0) * np.sin(2 * np.pi * FREQ * time - np.pi / 2)
     settled, lag, _ = measure.settle_time(time, out, source, FREQ, 0.0)
-    assert settled == pytest.approx(2.375e-6)
+    assert settled == pytest.approx(2.875e-6)
     assert lag == pytest.approx(90.0, abs=0.01)
-    assert measure.settle_time(time, out, source, FREQ, 0.0, steps=1)[0] == pytest.approx(3e-6)
+    assert measure.settle_time(time, out, source, FREQ, 0.0, steps=1)[0] == pytest.approx(3.5e-6)
 
 
 def test_settle_time_unsettled_record_fails():

@@ -29,7 +29,7 @@ def test_parallel_fingers_merge_with_their_areas():
     assert numbers["ad"] == pytest.approx(0.2e-12 + 0.3e-12 + 0.2e-12)
     assert numbers["as"] == pytest.approx(0.3e-12 + 0.2e-12 + 0.2e-12)
     assert numbers["pd"] == pytest.approx(1.4e-6 + 2e-6 + 1.4e-6)
-    assert extra == {"ng": "3", "pre_layout": "0"}
+    assert extra == {"ng": "3", "pre_layout": "1"}
 
 
 def test_other_gates_and_lengths_stay_apart_and_capacitances_stay():
@@ -56,3 +56,14 @@ def test_file_without_transistors_fails(tmp_path):
     source.write_text(".subckt empty A\nCw0 A 0 1f\n.ends\n")
     with pytest.raises(SystemExit):
         merge.main([str(source), str(tmp_path / "out.spice")])
+
+
+def test_every_transistor_carries_the_pre_layout_gate_charge():
+    merged = [line for line in merge.merge(FINGERS.splitlines()) if line.startswith("X")]
+    assert merged and all(merge.device(line)[7]["pre_layout"] == "1" for line in merged)
+    assert not any("pre_layout=0" in line for line in merged)
+
+
+def test_a_transistor_without_the_flag_gets_it():
+    line = "X0 A B C VSS sg13_hv_pmos ad=0.2p pd=1.4u as=0.3p ps=2u w=1u l=4u"
+    assert merge.device(merge.merge([line])[0])[7] == {"ng": "1", "pre_layout": "1"}

@@ -28,6 +28,7 @@ Ren en_src en 1k
 .include cells/hs_vdcc.spice
 .include cells/hakea_shift.spice
 Xdut in out vref iref en c5 c4 c3 c2 c1 c0 vddd vdd 0 hakea_shift
+.include benches/lib/wires.sp
 Cload out 0 5p
 
 * LOGIC STATES
