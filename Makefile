@@ -29,9 +29,10 @@ test: $(PACKAGES)
 tables: $(PACKAGES)
 	$(PYTHON) -m hakea.tables
 
-# The drawn cells: build/gds/CELL.gds and doc/layout_CELL.png
+# The drawn cells and the top: build/gds/CELL.gds, doc/layout_CELL.png and the top's abstract, build/lef/hakea_shift.lef
 layout: $(PACKAGES)
 	$(PYTHON) -m layout.draw
+	$(PYTHON) -m layout.lef hakea_shift
 
 # The drawn cells' extracted netlists with their parallel fingers merged and pre_layout=1, which the macro
 # benches simulate (every drawn leaf that holds a transistor)

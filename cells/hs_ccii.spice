@@ -9,9 +9,9 @@ XMDC pair_cascode pair_cascode VSS VSS sg13_hv_nmos w=1.5u l=4u ng=1 ; 1.0 V, bu
 XMBN2 ncascode IB VDD VDD sg13_hv_pmos w=3.9u l=1u ng=1 ; 3 uA, budget C10
 XMDN ncascode ncascode VSS VSS sg13_hv_nmos w=1.35u l=4u ng=1 ; 1.05 V, budget C13
 XMBN3 ncascode_out IB VDD VDD sg13_hv_pmos w=3.9u l=1u ng=1 ; 3 uA, budget C10
-XMDO ncascode_out ncascode_out VSS VSS sg13_hv_nmos w=0.49u l=4u ng=1 ; 1.3 V, budget C13
+XMDO ncascode_out ncascode_out VSS VSS sg13_hv_nmos w=0.49u l=12u ng=1 ; 1.9 V, XMNO out of triode at the peak, budget C13
 XMBP pcascode nbias VSS VSS sg13_hv_nmos w=5u l=4u ng=1 ; 3 uA, budget C11
-XMDP pcascode pcascode VDD VDD sg13_hv_pmos w=2.1u l=4u ng=1 ; VDD - 1.3 V, budget C13
+XMDP pcascode pcascode VDD VDD sg13_hv_pmos w=2.1u l=12u ng=1 ; VDD - 1.8 V, as XMDO, budget C13
 
 * ERROR AMPLIFIER
 * The sense line runs through a short resistor so that a bench can inject in series across it.
@@ -39,20 +39,27 @@ XMFN gate_p float_n gate_n VSS sg13_hv_nmos w=0.5u l=4u ng=1 ; gm/ID 3, budget C
 XMFP gate_n float_p gate_p VDD sg13_hv_pmos w=1.8u l=2u ng=1 ; gm/ID 4, budget C6
 XMBFN float_n IB VDD VDD sg13_hv_pmos w=3.9u l=1u ng=1 ; 3 uA, budget C10
 XMRN2 float_n float_n float_n_low VSS sg13_hv_nmos w=0.5u l=4u ng=1 ; copy of XMFN
-XMRN1 float_n_low float_n_low VSS VSS sg13_hv_nmos w=1.12u l=2u ng=1 ; XMNO / 8
+XMRN1 float_n_low float_n_low VSS VSS sg13_hv_nmos w=2.24u l=4u ng=1 ; XMNO / 8
 XMBFP float_p nbias VSS VSS sg13_hv_nmos w=5u l=4u ng=1 ; 3 uA, budget C11
 XMRP2 float_p float_p float_p_high VDD sg13_hv_pmos w=1.8u l=2u ng=1 ; copy of XMFP
-XMRP1 float_p_high float_p_high VDD VDD sg13_hv_pmos w=1.5u l=0.8u ng=1 ; XMPO / 8
+XMRP1 float_p_high float_p_high VDD VDD sg13_hv_pmos w=3u l=1.6u ng=1 ; XMPO / 8
 
 * OUTPUT AND COPY
-XMPO source_px gate_p VDD VDD sg13_hv_pmos w=12u l=0.8u ng=4 ; 24 uA, area for the W copy match, budget C7
+XMPO source_px gate_p VDD VDD sg13_hv_pmos w=24u l=1.6u ng=8 ; 24 uA, 0.4 % copy match for HD2 under mismatch, budget C7
 XMPC X pcascode source_px VDD sg13_hv_pmos w=18u l=0.4u ng=4 ; budget C8
 XMNC X ncascode_out source_nx VSS sg13_hv_nmos w=4.5u l=0.45u ng=1 ; budget C8
-XMNO source_nx gate_n VSS VSS sg13_hv_nmos w=9u l=2u ng=4 ; 24 uA, area for the W copy match, budget C7
-XMPOW source_pw gate_p VDD VDD sg13_hv_pmos w=12u l=0.8u ng=4 ; copy of XMPO
+XMNO source_nx gate_n VSS VSS sg13_hv_nmos w=18u l=4u ng=8 ; 24 uA, 0.5 % copy match for HD2 under mismatch, budget C7
+XMPOW source_pw gate_p VDD VDD sg13_hv_pmos w=24u l=1.6u ng=8 ; copy of XMPO
 XMPCW W pcascode source_pw VDD sg13_hv_pmos w=18u l=0.4u ng=4 ; copy of XMPC
 XMNCW W ncascode_out source_nw VSS sg13_hv_nmos w=4.5u l=0.45u ng=1 ; copy of XMNC
-XMNOW source_nw gate_n VSS VSS sg13_hv_nmos w=9u l=2u ng=4 ; copy of XMNO
+XMNOW source_nw gate_n VSS VSS sg13_hv_nmos w=18u l=4u ng=8 ; copy of XMNO
+
+* DUMMIES
+* one finger at each end of the output rows, so that no finger of XMNO, XMNOW, XMPO or XMPOW ends a row
+XDUMMYN1 VSS VSS VSS VSS sg13_hv_nmos w=4.5u l=4u ng=1
+XDUMMYN2 VSS VSS VSS VSS sg13_hv_nmos w=4.5u l=4u ng=1
+XDUMMYP1 VDD VDD VDD VDD sg13_hv_pmos w=3u l=1.6u ng=1
+XDUMMYP2 VDD VDD VDD VDD sg13_hv_pmos w=3u l=1.6u ng=1
 
 * POWER-DOWN CLAMPS
 XSB IB EN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1

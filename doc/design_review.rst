@@ -5,7 +5,8 @@ The plan was reviewed twice before the circuits were built, each time by reviewe
 specification and the plan. They worked concrete cases through it by hand (headroom, range, stability and
 start-up at the worst corner, with real loads) and reported only faults that they could show. Nothing was
 simulated in either review. A third review read the first cut's cells, benches and post scripts and made
-short runs at one corner each (rows R9 to R16). The table keeps the cases that held, the fix taken, and the
+short runs at one corner each (rows R9 to R16), and a fourth read the drawn core and the model
+(rows R17 to R23). The table keeps the cases that held, the fix taken, and the
 bench that covers each one now; "Design review: findings and evidence" gives the figures those benches print.
 
 .. list-table::
@@ -114,10 +115,11 @@ bench that covers each one now; "Design review: findings and evidence" gives the
      - CI time is dominated by operating points: every code's op fails direct Newton and falls back to dynamic
        gmin stepping, about 2 to 3.5 s a code, 64 codes a phase run and 30 mismatch samples.
      - CI time
-     - Not fixed. The kit's compact models have no voltage limiting, so Newton from a zero start, and from
-       another code's converged point, diverges; .nodeset guesses (tails, every named net, a full wrnodev set)
-       and the usual options did not give a direct op at every code. The trials are in "Design failures".
-     - phase bench run time in CI (reported with each run)
+     - The phase, loop and noise benches and the model's macro sweep learn the operating points of code 0
+       and of the six one-bit codes, and give every node a nodeset of its code-0 voltage plus the change of
+       each bit that is set; every later code converges directly (hakea.sweep). The phase bench at tt runs in
+       64 s instead of 198 s. The earlier trials are in "Design failures".
+     - phase, loop and noise benches; tests of hakea.sweep
    * - R14
      - On a fresh machine ``make check`` failed until the pinned Python packages were installed by hand.
      - Build
@@ -137,3 +139,51 @@ bench that covers each one now; "Design review: findings and evidence" gives the
      - Measurement
      - The one-period fitting window steps by an eighth of a period, so t_wake_us resolves to 0.125 us.
      - wakeup bench, tests of the settling measure with a known answer and an eighth-period step
+   * - R17
+     - THD under mismatch: 10 fixed-seed samples at tt and at ss_hot gave -44.8 and -44.6 dB at worst, past
+       the -46 dB of the THD row, which holds only without samples.
+     - Binding row under mismatch
+     - The W copy's output devices went into triode at the carrier's peak, where their cascodes' offsets and
+       their own moved the copied current. The cascode bias diodes are three times longer and the copy
+       devices four times larger at the same W/L; an own row holds THD at code 0 over 10 samples at tt and
+       at ss_hot. The attempts are in "Design failures".
+     - thd_short bench (row thd_mismatch), ``make mc`` (30 samples), thd_ratios
+   * - R18
+     - Extracted margins read high: Magic writes pre_layout=0, which drops the gate overlap charge (about 27 fF
+       on each side of the CCII pair) and adds back only about 5.5 fF as wiring.
+     - Binding row
+     - Every extracted netlist that a bench simulates is written by hakea.merge with pre_layout=1 on every
+       transistor, which counts a few fF of fringe twice, the safe side.
+     - tests of hakea.merge; every macro bench on the merged netlists
+   * - R19
+     - The CCII's output devices had no end dummies, and its error amplifier's loads were not common-centroid.
+     - Matching
+     - hs_ccii redrawn with end dummies at the output rows and XMN1/XMN2, XMCP1/XMCP2 and XMCN1/XMCN2
+       common-centroid.
+     - hs_ccii configuration (DRC, LVS); "Layout"
+   * - R20
+     - The loop benches took the series injection across a shorted probe resistor (buffer) or read the far
+       side of it (macro loop post), so each loop missed the pole of its own probe resistor into the gate.
+     - Binding row
+     - Both injections at one break point: the series volt as a current of v/R across the resistor, read at
+       the source's inner node. A known-answer test (two-pole loop, series resistor into a gate capacitance,
+       47.4 degrees at 78.4 MHz by hand) holds the post to 0.5 degree.
+     - loop bench, buf_block, tests of the loop post
+   * - R21
+     - Wake-up read about half a period early: the settling measure returned the start of the first one-period
+       window after which every window holds.
+     - Measurement
+     - The measure returns that window's centre, where a one-period fit reads the envelope; its known answer
+       (tau 0.5 us, 0.2 dB band entered at 1.89 us) reads 2.0 us, within the eighth-period step.
+     - wakeup bench; tests of the settling measure
+   * - R22
+     - The THD input was set on the EMF: 100 mV behind 10 ohm gave 99.1 mV peak at IN at code 0, tt.
+     - Binding row
+     - The EMF is 103 mV and the post fits IN's own carrier at every code and refuses a run under 100 mV peak.
+     - thd and thd_short benches; tests of the thd post
+   * - R23
+     - A block bench accepted an operating point found only by ngspice's transient fallback (buf_block).
+     - Binding row
+     - Every block bench has a post that refuses the fallback, as the macro benches do, and buf_block starts
+       from nodesets of the running state and converges directly.
+     - block benches (post "block"); tests of the block post

@@ -1,6 +1,6 @@
 """Parallel fingers of an extracted cell merged into one device each, for faster macro benches.
 
-Magic writes every gate finger as its own transistor (hs_ota 286, hs_ccii 213), and every operating point of
+Magic writes every gate finger as its own transistor (hs_ota 286, hs_ccii 225), and every operating point of
 a macro bench pays for each. Fingers that share drain, gate, source, bulk, model and length become one device
 with the sum of their widths, junction areas and perimeters. A transistor with every terminal on one net (a
 tied dummy) is dropped, as LVS drops it. Every other line, the extracted capacitances among them, is kept.

@@ -5,7 +5,7 @@ import traceback
 
 from layout import kit, passives
 
-CELLS = ["hs_ota", "hs_ccii", "hs_r12", "hs_cint", "hs_ls", "hs_bias", "hs_dac", "hs_buf", "hs_pd"]
+CELLS = ["hs_ota", "hs_ccii", "hs_r12", "hs_cint", "hs_ls", "hs_bias", "hs_dac", "hs_buf", "hs_pd", "hakea_shift"]
 
 
 def drawer(name):

@@ -17,15 +17,21 @@ COLUMNS = {
     "VDD_left": -16.3, "IB": -15.5, "Z": -15.3, "pair_cascode": -13.0, "ncascode": -12.0,
     "mirror": 0.0, "sense": 15.3,
     "pcascode": 16.4, "X": 17.2, "gate_n": 18.0, "gate_p": 18.8, "ncascode_out": 19.6,
-    "float_n_low": 44.4, "float_p_high": 45.2, "VDD_right": 46.0,
+    "float_n_low": 70.6, "float_p_high": 71.4, "VDD_right": 72.2,
 }
 EDGE = -17.0  # left edge, where IB, EN and ENB leave
+RIGHT = 72.4  # right edge of the rails and the thick oxide
+W_TAP = 43.515  # left end of the W level; Metal4 stays free under the port for the wire to R2
 
 # PAIR
 # D strips of the pair rows, A for XMP1 (pair_x, gate sense), B for XMP2 (pair_z, gate Z). The
 # second row is the complement of the first, which puts both centroids at the array centre. The
 # fingers are 6.34 um, half the schematic's, so that each half has nine drain strips in each row.
 ROW_PLAN = "ABBA" * 4 + "AB"
+
+# MIRROR
+# Drain strips of the mirror row, A for XMN1 (mirror_x), B for XMN2 (mirror_z).
+MIRROR_PLAN = "BAABBAAB"
 
 
 def square(x, y, half=0.15):
@@ -59,8 +65,9 @@ def centre_x(box):
 class Mos:
     """A placed sg13_hv device with its strips left to right and its gate bar, if any."""
 
-    def __init__(self, cell, kind, w, l, ng, x, y, gate="bottom", top=None):
-        device = kit.mos(kind, w, l, ng)
+    def __init__(self, cell, kind, w, l, ng, x, y, gate="bottom", top=None, dummies=False):
+        total = ng + 2 if dummies else ng
+        device = kit.mos(kind, w / ng * total, l, total)
         height = device.terminals["activ"][0][3]
         if top is not None:
             y = top - height
@@ -72,7 +79,26 @@ class Mos:
         self.fingers = self.placed["G"]
         self.activ = self.placed["activ"][0]
         self.side = gate
-        self.bar = kit.gate_strap(cell, self.placed, side=gate) if gate else None
+        self.dummies = []
+        if dummies:
+            # The end fingers are dummies on the rail, so the rail takes both strips of each and
+            # every other strip between them.
+            self.sources = [self.strips[0]] + self.strips[1::2] + [self.strips[-1]]
+            self.drains = self.strips[2:-1:2]
+            inner = {"G": self.fingers[1:-1], "activ": [self.activ]}
+            self.bar = kit.gate_strap(cell, inner, side=gate)
+            self.dummies = [gate_contact(cell, finger, above=gate == "bottom")
+                            for finger in (self.fingers[0], self.fingers[-1])]
+        else:
+            self.bar = kit.gate_strap(cell, self.placed, side=gate) if gate else None
+
+    def tie_dummies(self, rail):
+        """Each dummy's gate pad and both its strips onto the rail's Metal1."""
+        for pad, pair in zip(self.dummies, (self.strips[:2], self.strips[-2:])):
+            if rail[1] < self.activ[1]:
+                kit.rect(self.cell, "Metal1", pair[0][0], rail[3] - 0.1, pair[1][2], pad[3])
+            else:
+                kit.rect(self.cell, "Metal1", pair[0][0], pad[1], pair[1][2], rail[1] + 0.1)
 
     def band(self):
         """Height of the gate bar's Metal1 as drawn for several contacts. A lone contact's pad is
@@ -190,35 +216,42 @@ def amplifier(cell, rail):
     points = {}
 
     # MIRROR
-    mirror_width = width("nmos", 45, 1, 8)
+    # XMN1 (A) and XMN2 (B) in one row on a common source, drains B A A B B A A B.
+    mirror_width = width("nmos", 90, 1, 16)
     y = rail[3] + TIE
-    xmn = [Mos(cell, "nmos", 45, 1, 8, x, y, gate="top") for x in (-0.75 - mirror_width, 0.75)]
-    for device in xmn:
-        to_rail(cell, device.sources, rail)
-    join(cell, xmn)
-    points["mirror_gate"] = (COLUMNS["mirror"], xmn[0].activ[3] + 0.35)
+    xmn = Mos(cell, "nmos", 90, 1, 16, -mirror_width / 2, y, gate="top")
+    to_rail(cell, xmn.sources, rail)
+    points["mirror_gate"] = (COLUMNS["mirror"], xmn.activ[3] + 0.35)
     stack(cell, *points["mirror_gate"])
-    lower = xmn[0].activ[3] + 1.1
+    lower_z, lower_x = xmn.activ[3] + 1.1, xmn.activ[3] + 1.8
 
     # NMOS CASCODES
-    cascode_width = width("nmos", 32, 0.45, 8)
-    y = lower + 1.5
-    xmcn = [Mos(cell, "nmos", 32, 0.45, 8, x, y) for x in (-0.75 - cascode_width, 0.75)]
+    # XMCN1 in two halves at the ends, XMCN2 between them. The halves' sources come down to
+    # mirror_x, above mirror_z, so that no stub of XMCN2 crosses one of XMN1.
+    whole, half = width("nmos", 32, 0.45, 8), width("nmos", 16, 0.45, 4)
+    y = lower_x + 1.5
+    xmcn2 = Mos(cell, "nmos", 32, 0.45, 8, -whole / 2, y)
+    xmcn1 = [Mos(cell, "nmos", 16, 0.45, 4, x, y) for x in (-whole / 2 - 1.5 - half, whole / 2 + 1.5)]
+    xmcn = [xmcn1[0], xmcn2, xmcn1[1]]
     join(cell, xmcn)
     points["ncascode"] = (COLUMNS["ncascode"], xmcn[0].extend_bar(COLUMNS["ncascode"]))
     stack(cell, *points["ncascode"])
-    for device, net in zip((xmn[0], xmn[1]), ("mirror_x", "mirror_z")):
-        xs = [drop(cell, strip, lower) for strip in device.drains]
-        other = xmcn[0] if net == "mirror_x" else xmcn[1]
-        xs += [drop(cell, strip, lower) for strip in other.sources]
-        name(cell, net, "Metal3", level(cell, lower, xs))
+    xs = [drop(cell, strip, lower_x) for strip, unit in zip(xmn.drains, MIRROR_PLAN) if unit == "A"]
+    xs += [drop(cell, strip, lower_x) for device in xmcn1 for strip in device.sources]
+    name(cell, "mirror_x", "Metal3", level(cell, lower_x, xs))
+    xs = [drop(cell, strip, lower_z) for strip, unit in zip(xmn.drains, MIRROR_PLAN) if unit == "B"]
+    xs += [drop(cell, strip, lower_z) for strip in xmcn2.sources]
+    name(cell, "mirror_z", "Metal3", level(cell, lower_z, xs))
 
     # PMOS CASCODES, EACH IN A WELL ON ITS SOURCE
-    upper = xmcn[0].activ[3] + 0.975
-    cap_width = width("pmos", 126, 0.4, 12)
-    offset = WELL_SPACE / 2 + ENCLOSURE
-    y = upper + 0.9
-    xmcp = [Mos(cell, "pmos", 126, 0.4, 12, x, y) for x in (-offset - cap_width, offset)]
+    # XMCP1 in two halves at the ends, each in its own well, XMCP2 between them.
+    upper, gate_n_level = xmcn2.activ[3] + 0.975, xmcn2.activ[3] + 1.675
+    whole, half = width("pmos", 126, 0.4, 12), width("pmos", 63, 0.4, 6)
+    gap = WELL_SPACE + 2 * ENCLOSURE
+    y = gate_n_level + 0.9
+    xmcp2 = Mos(cell, "pmos", 126, 0.4, 12, -whole / 2, y)
+    xmcp1 = [Mos(cell, "pmos", 63, 0.4, 6, x, y) for x in (-whole / 2 - gap - half, whole / 2 + gap)]
+    xmcp = [xmcp1[0], xmcp2, xmcp1[1]]
     join(cell, xmcp)
     points["pair_cascode"] = (COLUMNS["pair_cascode"], xmcp[0].extend_bar(COLUMNS["pair_cascode"]))
     stack(cell, *points["pair_cascode"])
@@ -230,12 +263,12 @@ def amplifier(cell, rail):
         kit.rect(cell, "NWell", activ[0] - ENCLOSURE, activ[1] - ENCLOSURE, activ[2] + ENCLOSURE,
                  tie[3] + 0.05 + ENCLOSURE)
         ties.append(tie)
-    xs = [drop(cell, strip, upper) for strip in xmcp[0].drains + xmcn[0].drains]
+    xs = [drop(cell, strip, upper) for device in xmcp1 + xmcn1 for strip in device.drains]
     name(cell, "mirror", "Metal3", level(cell, upper, xs, taps=[COLUMNS["mirror"]]))
-    xs = [drop(cell, strip, upper) for strip in xmcp[1].drains + xmcn[1].drains]
-    name(cell, "gate_n", "Metal3", level(cell, upper, xs, taps=[COLUMNS["gate_n"]]))
+    xs = [drop(cell, strip, gate_n_level) for strip in xmcp2.drains + xmcn2.drains]
+    name(cell, "gate_n", "Metal3", level(cell, gate_n_level, xs, taps=[COLUMNS["gate_n"]]))
     points["mirror_level"] = upper
-    points["gate_n_level"] = upper
+    points["gate_n_level"] = gate_n_level
 
     # PAIR
     tie_top = ties[0][3] + 0.05
@@ -275,7 +308,8 @@ def amplifier(cell, rail):
 
     # cascode sources rise in source columns of the lower row, where no drain stub runs
     free = [centre_x(strip) for strip in lower_row.sources]
-    for device, target, xs in ((xmcp[0], pair_x_low, a_low), (xmcp[1], pair_z_low, b_low)):
+    for device, target, xs in ((xmcp1[0], pair_x_low, a_low), (xmcp2, pair_z_low, b_low),
+                               (xmcp1[1], pair_x_low, a_low)):
         activ = device.activ
         for x in [c for c in free if activ[0] + 1 < c < activ[2] - 1][::2]:
             kit.via(cell, "Metal1", "Metal2", square(x, kit.centre(ties[0])[1]))
@@ -330,16 +364,20 @@ def amplifier(cell, rail):
 
 
 # OUTPUT STAGE AND W COPY
-def output(cell, rail, centre=30.27):
-    """XMNO/XMNOW and XMPO/XMPOW interdigitated A B B A, each cascode pair side by side between
-    them, and the class-AB replicas XMRN1 and XMRP1 beside the devices they copy."""
+def output(cell, rail, left=20.6):
+    """XMNO/XMNOW interdigitated A B B A and XMPO/XMPOW A B B A A B B A, each row between two
+    dummy fingers, the cascode pairs side by side between them, and the class-AB replicas XMRN1
+    and XMRP1 beside the rows they copy."""
     points = {}
 
     # LOW SIDE
-    y = rail[3] + TIE
-    xmno = Mos(cell, "nmos", 18, 2, 8, centre - width("nmos", 18, 2, 8) / 2, y, gate="top")
+    # The dummies' gate contacts face the rail, so the row stands 0.1 um further off it (Cnt.e).
+    y = rail[3] + TIE + 0.1
+    xmno = Mos(cell, "nmos", 36, 4, 8, left, y, gate="top", dummies=True)
     to_rail(cell, xmno.sources, rail)
-    xmrn1 = Mos(cell, "nmos", 1.12, 2, 1, xmno.activ[2] + 0.8, y, gate="top")
+    xmno.tie_dummies(rail)
+    centre = (xmno.activ[0] + xmno.activ[2]) / 2
+    xmrn1 = Mos(cell, "nmos", 2.24, 4, 1, xmno.activ[2] + 0.6, y, gate="top")
     xmrn1.diode()
     to_rail(cell, xmrn1.sources, rail)
     for device, net in ((xmno, "gate_n"), (xmrn1, "float_n_low")):
@@ -372,9 +410,9 @@ def output(cell, rail, centre=30.27):
     x_xs = [drop(cell, strip, out_y) for strip in xmpc[0].drains + xmnc[0].drains]
     w_xs = [drop(cell, strip, out_y) for strip in xmpc[1].drains + xmnc[1].drains]
     x_level = level(cell, out_y, x_xs, taps=[COLUMNS["X"]])
-    w_level = level(cell, out_y, w_xs, taps=[xmrn1.activ[2] + 0.2])
+    w_level = level(cell, out_y, w_xs, taps=[W_TAP])
     points["X"] = (COLUMNS["X"], out_y)
-    points["W"] = (w_level[2] - 0.5, w_level[1], w_level[2], w_level[3])
+    points["W"] = (w_level[0], w_level[1], w_level[0] + 0.5, w_level[3])
     name(cell, "X", "Metal3", x_level)
     source_bars = []
     for device in xmpc:
@@ -386,14 +424,15 @@ def output(cell, rail, centre=30.27):
 
     # HIGH SIDE
     px_y, pw_y = xmpc[0].activ[3] + 1.1, xmpc[0].activ[3] + 1.8
-    xmpo = Mos(cell, "pmos", 24, 0.8, 8, centre - width("pmos", 24, 0.8, 8) / 2, pw_y + 0.9)
-    xmrp1 = Mos(cell, "pmos", 1.5, 0.8, 1, xmpo.activ[2] + 0.8, pw_y + 0.9)
+    row_width = width("pmos", 54, 1.6, 18)
+    xmpo = Mos(cell, "pmos", 48, 1.6, 16, centre - row_width / 2, pw_y + 0.9, dummies=True)
+    xmrp1 = Mos(cell, "pmos", 3, 1.6, 1, xmpo.activ[2] + 0.8, pw_y + 0.9)
     xmrp1.diode()
     for device, net in ((xmpo, "gate_p"), (xmrp1, "float_p_high")):
         points[net] = (COLUMNS[net], device.extend_bar(COLUMNS[net]))
         stack(cell, *points[net])
-    px = [drop(cell, strip, px_y) for strip, unit in zip(xmpo.drains, "ABBA") if unit == "A"]
-    pw = [drop(cell, strip, pw_y) for strip, unit in zip(xmpo.drains, "ABBA") if unit == "B"]
+    px = [drop(cell, strip, px_y) for strip, unit in zip(xmpo.drains, "ABBAABBA") if unit == "A"]
+    pw = [drop(cell, strip, pw_y) for strip, unit in zip(xmpo.drains, "ABBAABBA") if unit == "B"]
 
     # each cascode's source rises in its own source column farthest from XMPO's drain stubs
     for device, bar, target, xs in ((xmpc[0], source_bars[0], px_y, px),
@@ -411,6 +450,7 @@ def output(cell, rail, centre=30.27):
     left = min(xmpc[0].activ[0], xmpo.activ[0])
     vdd = kit.ntap(cell, left, top + TIE, xmrp1.activ[2], top + TIE + 0.5, well=False)
     to_rail(cell, xmpo.sources + xmrp1.sources, vdd)
+    xmpo.tie_dummies(vdd)
     kit.rect(cell, "Metal1", vdd[0], vdd[1], COLUMNS["VDD_right"] + 0.15, vdd[3])
     kit.rect(cell, "NWell", left - ENCLOSURE, xmpc[0].activ[1] - ENCLOSURE,
              xmrp1.activ[2] + ENCLOSURE, vdd[3] + 0.05 + ENCLOSURE)
@@ -448,26 +488,26 @@ BIAS_ROWS = [
     ("XMBN2", "pmos", 3.9, 1, 1, 2.0, "ncascode", "VDD", "IB"),
     ("XSM", "nmos", 0.5, 0.45, 1, 6.3, "mirror", "VSS", "ENB"),
     ("XSNO", "nmos", 0.5, 0.45, 1, 8.4, "ncascode_out", "VSS", "ENB"),
-    ("XMDO", "nmos", 0.49, 4, 1, 10.13, "ncascode_out", "VSS", "ncascode_out"),
+    ("XMDO", "nmos", 0.49, 12, 1, 10.13, "ncascode_out", "VSS", "ncascode_out"),
     ("XMBN3", "pmos", 3.9, 1, 1, 11.4, "ncascode_out", "VDD", "IB"),
-    ("XSNB", "nmos", 0.5, 0.45, 1, 15.6, "nbias", "VSS", "ENB"),
-    ("XMNB", "nmos", 8.4, 4, 2, 17.33, "nbias", "VSS", "nbias"),
-    ("XMBN", "pmos", 6.5, 1, 2, 20.0, "nbias", "VDD", "IB"),
-    ("XMBP", "nmos", 5, 4, 1, 27.0, "pcascode", "VSS", "nbias"),
-    ("XMDP", "pmos", 2.1, 4, 1, 27.0, "pcascode", "VDD", "pcascode"),
-    ("XSPC", "pmos", 0.5, 0.4, 1, 32.28, "pcascode", "VDD", "EN"),
-    ("XMBFP", "nmos", 5, 4, 1, 34.0, "float_p", "VSS", "nbias"),
-    ("XSFP", "pmos", 0.5, 0.4, 1, 34.0, "float_p", "VDD", "EN"),
-    ("XMRP2", "pmos", 1.8, 2, 1, 35.68, "float_p", "float_p_high", "float_p"),
-    ("XMFK", "nmos", 10, 4, 2, 39.3, "gate_n", "VSS", "nbias"),
-    ("XSGN", "nmos", 0.5, 0.45, 1, 48.96, "gate_n", "VSS", "ENB"),
-    ("XMFN", "nmos", 0.5, 4, 1, 50.69, "gate_p", "gate_n", "float_n"),
-    ("XMFP", "pmos", 1.8, 2, 1, 38.96, "gate_n", "gate_p", "float_p"),
-    ("XSGP", "pmos", 0.5, 0.4, 1, 42.24, "gate_p", "VDD", "EN"),
-    ("XMFS", "pmos", 7.8, 1, 2, 43.92, "gate_p", "VDD", "IB"),
-    ("XMRN2", "nmos", 0.5, 4, 1, 55.97, "float_n", "float_n_low", "float_n"),
-    ("XSFN", "nmos", 0.5, 0.45, 1, 61.25, "float_n", "VSS", "ENB"),
-    ("XMBFN", "pmos", 3.9, 1, 1, 57.5, "float_n", "VDD", "IB"),
+    ("XSNB", "nmos", 0.5, 0.45, 1, 23.6, "nbias", "VSS", "ENB"),
+    ("XMNB", "nmos", 8.4, 4, 2, 25.33, "nbias", "VSS", "nbias"),
+    ("XMBN", "pmos", 6.5, 1, 2, 28.0, "nbias", "VDD", "IB"),
+    ("XMBP", "nmos", 5, 4, 1, 35.0, "pcascode", "VSS", "nbias"),
+    ("XMDP", "pmos", 2.1, 12, 1, 31.66, "pcascode", "VDD", "pcascode"),
+    ("XSPC", "pmos", 0.5, 0.4, 1, 44.94, "pcascode", "VDD", "EN"),
+    ("XMBFP", "nmos", 5, 4, 1, 42.0, "float_p", "VSS", "nbias"),
+    ("XSFP", "pmos", 0.5, 0.4, 1, 46.66, "float_p", "VDD", "EN"),
+    ("XMRP2", "pmos", 1.8, 2, 1, 48.34, "float_p", "float_p_high", "float_p"),
+    ("XMFK", "nmos", 10, 4, 2, 47.3, "gate_n", "VSS", "nbias"),
+    ("XSGN", "nmos", 0.5, 0.45, 1, 56.96, "gate_n", "VSS", "ENB"),
+    ("XMFN", "nmos", 0.5, 4, 1, 58.69, "gate_p", "gate_n", "float_n"),
+    ("XMFP", "pmos", 1.8, 2, 1, 51.62, "gate_n", "gate_p", "float_p"),
+    ("XSGP", "pmos", 0.5, 0.4, 1, 54.9, "gate_p", "VDD", "EN"),
+    ("XMFS", "pmos", 7.8, 1, 2, 56.58, "gate_p", "VDD", "IB"),
+    ("XMRN2", "nmos", 0.5, 4, 1, 63.97, "float_n", "float_n_low", "float_n"),
+    ("XSFN", "nmos", 0.5, 0.45, 1, 69.25, "float_n", "VSS", "ENB"),
+    ("XMBFN", "pmos", 3.9, 1, 1, 65.5, "float_n", "VDD", "IB"),
 ]
 
 
@@ -509,7 +549,7 @@ def bias(cell, rail):
     left = min(d.activ[0] for d in pmos)
     right = max(d.activ[2] for d in pmos)
     vdd = kit.ntap(cell, left, pmos_bottom - TIE - 0.5, right, pmos_bottom - TIE, well=False)
-    kit.rect(cell, "Metal1", COLUMNS["VDD_left"] - 0.2, vdd[1], vdd[2], vdd[3])
+    kit.rect(cell, "Metal1", COLUMNS["VDD_left"] - 0.2, vdd[1], RIGHT, vdd[3])
     for label, *_, source, gate in BIAS_ROWS:
         if source in ("VDD", "VSS"):
             to_rail(cell, devices[label].sources, vdd if source == "VDD" else rail)
@@ -551,21 +591,21 @@ def passives(cell, rail):
     name(cell, "gate_p", "TopMetal1", link["top"][0])
 
     # COMPENSATION
-    # XCC's bottom plate sits on the VSS rail; comp leaves its top plate by a TopMetal1 tab to the
-    # left, low enough to keep TM1.b from the gate link's top plate.
+    # XCC's bottom plate sits on the VSS rail over the output stage. XRC lies on its side above
+    # the stage, its left end under XCAB's bottom plate (gate_n) and its right end clear of both
+    # plates, where comp rises to a TopMetal1 tab down onto XCC's top plate, far enough right of
+    # XCAB's top plate for TM1.b.
     hold = kit.cmim(24, 24).place(cell, (47.2, rail[3] + 0.05))
     plate = hold["bottom"][0]
     for index in range(9):
         x = plate[0] + 1.0 + index * (plate[2] - plate[0] - 2.0) / 8
-        kit.via(cell, "Metal1", "Metal5", square(x, kit.centre(rail)[1]))
-    low, high = kit.rppd(1, 6).place(cell, (COLUMNS["float_n_low"], 25.0))["ends"]
-    kit.via(cell, "Metal1", "Metal5", square(kit.centre(high)[0], kit.centre(high)[1]))
-    plate_top = hold["top"][0][3]
-    comp = (kit.centre(low)[0], plate_top - 0.82)
+        if min(abs(x - COLUMNS[net]) for net in ("float_n_low", "float_p_high", "VDD_right")) > 0.8:
+            kit.via(cell, "Metal1", "Metal5", square(x, kit.centre(rail)[1]))
+    gate_end, comp_end = sorted(kit.rppd(1, 6).place(cell, (70.0, 27.0), rotation=90)["ends"])
+    kit.via(cell, "Metal1", "Metal5", square(*kit.centre(gate_end)))
+    comp = kit.centre(comp_end)
     kit.via(cell, "Metal1", "TopMetal1", square(*comp, half=0.35))
-    kit.rect(cell, "Metal1", comp[0] - 0.3, comp[1], comp[0] + 0.3, low[3])
-    kit.rect(cell, "TopMetal1", comp[0] - 0.82, plate_top - 1.64, hold["top"][0][0] + 0.5,
-             plate_top)
+    kit.rect(cell, "TopMetal1", comp[0] - 0.82, hold["top"][0][3] - 0.6, comp[0] + 0.82, comp[1] + 0.82)
     name(cell, "comp", "TopMetal1", hold["top"][0])
     return points
 
@@ -613,9 +653,9 @@ def draw():
     riser(cell, COLUMNS["X"], lower_right["X"][1], plates["X"][1], (lower_right["X"][1],))
 
     # THICK GATE OXIDE OVER EVERY DEVICE AND TIE
-    kit.rect(cell, "ThickGateOx", EDGE, vdd[1] - 1.0, 72.3, rail[3] + 0.35)
+    kit.rect(cell, "ThickGateOx", EDGE, vdd[1] - 1.0, RIGHT, rail[3] + 0.35)
     kit.rect(cell, "ThickGateOx", EDGE, rail[1], 15.7, upper_left["top"] + 0.3)
-    kit.rect(cell, "ThickGateOx", 15.7, rail[1], 43.9, lower_right["top"] + 0.05)
+    kit.rect(cell, "ThickGateOx", 15.7, rail[1], RIGHT, lower_right["top"] + 0.05)
 
     # PORTS
     x = COLUMNS["X"]

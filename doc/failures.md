@@ -34,8 +34,14 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
   the OTA alone converge directly; on the whole macro .nodesets of every named net, and even a full set written
   by wrnodev from the converged point of code 0, let only that same code converge directly (code 37 at tt and
   every code at ss_cold still fell back). Options tried without gain: noopiter, gminfactor 3 and 100, KLU, gmin
-  1e-10, an `alter` of the code sources in place of alterparam and reset. Not fixed: each code still pays for
-  gmin stepping. Runs: single-code op decks at every corner, eight-code AC decks at tt.
+  1e-10, an `alter` of the code sources in place of alterparam and reset. Runs: single-code op decks at every
+  corner, eight-code AC decks at tt. Fixed later: the phase, loop and noise benches (and the model's macro
+  sweep) first find the operating points of code 0 and of the six one-bit codes by gmin stepping, and every
+  node then gets a nodeset of its code-0 voltage plus the change of each bit that is set (hakea.sweep). The
+  nodes that follow a bit (latches, drains, slice tails) start in their new state and the rest near where they
+  settle, and every code converges directly. The phase bench at tt took 64 s instead of 198 s, with no gmin
+  stepping after the seven learned codes. Run: `signoff sim signoff/hakea.toml phase --corner tt`, before and
+  after.
 
 ## hs_ota, hs_dac, hs_bias
 
@@ -130,10 +136,39 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
   -50.1 and -49.2 dB, against -53.4 and -52.5 dB without mismatch. Split by node (code-0 transient, sample 4 at
   tt): X clean, HD2 of the W current -50 dB, OUT -45 dB. Cause: the W copy's PMOS and NMOS halves copy with
   different ratios, and their difference multiplies the class-AB's even current i_p + i_n, which swings with
-  the square of the carrier's 55 uA peak over 24 uA of quiescent current. Not fixed: the THD row has no samples,
-  so nothing gates it, and it stays listed in signoff/pending. The levers are the copy's area (alpha's mismatch)
+  the square of the carrier's 55 uA peak over 24 uA of quiescent current. Not fixed then (the entries below hold
+  the attempts). The levers named were the copy's area (alpha's mismatch)
   and the quiescent current against the peak (the even current), both in hs_ccii, which is now drawn. Run:
   `signoff sim benches/mc.toml thd --corner tt,ss_hot --samples 10`, then a node split of samples 1 to 4.
+- **THD under mismatch did not follow the W copy's quiescent ratios.** The thd_ratios deck (code 0, 10
+  samples at tt, schematic) printed the W copy's PMOS and NMOS current ratios from the operating point beside
+  each sample's THD: -54.1 to -45.6 dB, mean -50.0, sigma 2.9 dB, with no trend against their difference
+  (r2 = 0.02), against the X offset from IN, against the quiescent current or against their products. The ratios
+  read at rest carry the DC output currents of X and W as well, so they are no measure of the copy. Run:
+  `signoff sim benches/mc.toml thd_ratios --schematic --corner tt --samples 10`.
+- **THD under mismatch, first attempt: copy devices four times larger.** XMPO/XMPOW 24u/1.6u and XMNO/XMNOW
+  18u/4u (same W/L), replicas scaled. 10 samples at tt: worst -45.0 dB, mean -48.8, sigma 2.3, no better.
+  Run: thd_ratios, 10 samples at tt, schematic.
+- **THD under mismatch, second attempt: quiescent current 36 uA** (replicas at a twelfth). 10 samples at tt:
+  worst -44.2 dB, mean -49.0, sigma 3.1, no better. Run: as above.
+- **THD under mismatch, the cause: the output devices in triode at the peak.** A sensitivity run (each
+  transistor of hs_ccii, hs_ota, hs_buf and hs_bias 2 % wider in turn, nominal models, code 0, tt) gave HD2
+  as a phasor for each. Only the W copy's devices moved it: about 0.09 % of HD2 for 1 % of current in XMPO,
+  XMNO or their copies, and as much again from the small NMOS cascodes XMNC/XMNCW (4.5u/0.45u, 5 % of current
+  mismatch each). Weighted by each device's mismatch (the kit's A_VT and gm/ID from the operating point),
+  these predicted a mean of -50.7 dB and sigma 3.2 dB, as the samples gave. The cascode's weight showed the
+  cause: its bias (1.3 V) left XMNO 0.17 V above VDsat at rest, and at the sinking peak the output devices
+  entered triode, where a cascode's offset moves the current. Raising the cascode bias alone (XMDO and XMDP
+  three times longer, 1.9 V and VDD - 1.8 V) took the cascodes' weight to almost nothing and nominal THD from
+  -52.9 to -56.9 dB, but a sigma of 3.9 dB stayed from the output devices.
+- **THD under mismatch, third attempt (kept): cascode bias raised and copy devices four times larger.**
+  XMDO/XMDP 12 um long, XMPO/XMPOW 24u/1.6u ng=8, XMNO/XMNOW 18u/4u ng=8, quiescent current unchanged (24 uA).
+  Predicted mean -53.4 dB, sigma 1.8. Run on the schematic: 10 samples at tt, worst -53.0 dB; at ss_hot, worst
+  -53.3 dB. The follower margin at the sinking peak: 70.2 (tt), 77.8 (ss_hot), 63.4 (ss_cold), 62.6
+  (ff_cold), 74.1 (ff_hot) degrees, against 77.4, 68.4 and 66.0 at tt, ss_cold and ff_cold before. With the
+  quiescent current at 36 uA as well, THD read -54.2 dB worst but the margin fell to 56.8 at ss_cold, so that
+  step was left out. Power at tt is unchanged. hs_ccii was redrawn for these sizes. Runs: thd_short, 10 samples
+  at tt and ss_hot; loop at five corners; function and noise at tt; all on the schematic.
 - **Extracted CCII margin 6 to 9 degrees above the schematic's.** Magic writes every transistor with pre_layout=0,
   which drops the model's gate overlap and fringe capacitance, and the extraction does not add it back (the pair
   XMP1 accounts for about 7 degrees, its cascode XMCP1 for about 3). The same netlist with pre_layout=1 forced,
@@ -167,6 +202,18 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
 - **Wake-up from 1 to 2 us at tt** with the lower-noise buffer: the second carrier period after enable is still
   6 to 8 degrees and 1 dB off. The cause is not found; the row (5 us) is met. Run: wakeup bench at tt with the old
   and the new buffer.
+
+- **Margin thin once drawn.** The drawn buffer, simulated with the pre-layout gate charge as the macro benches
+  simulate it, read 55.4 degrees of outer margin at ff_cold, against 59.1 on the schematic and the 55 degree
+  row. Cause: wiring on pair_a and pair_f (53 fF each), the mirror, INP and feedback and the output nodes, about
+  3 degrees, and gate overlap, about 1. Fix: XRZ from 296 to 552 ohm, the zero from 100 to 53 MHz, which gives
+  62.3/59.8 degrees (outer/inner) there. The buffer's gain error rises to 0.22 % (tt) and 0.40 % (ss_hot), and
+  the overshoot at ff_cold falls from 9.4 % to 2.5 %. Run: the hs_buf configuration's bench on the extraction
+  with pre_layout=1, XRZ's length swept from 2 to 6 um.
+- **buf_block's operating point fell back.** Every op stepped gmin, and at ss_cold the power-down op, with the
+  pair and cascodes floating, ended in a transient operating point. Fix: nodesets of the running state, the
+  input levels set by alterparam and reset, and power-down reached inside a transient from the running state.
+  Run: buf_block at all five corners, with no stepping in the logs.
 
 ## hs_r12, hs_cint
 

@@ -1,7 +1,8 @@
-# Layout of the core
+# Layout
 
-The core (hs_ota, hs_ccii, hs_r12, hs_cint) is drawn by Python scripts in layout/, one function a cell.
-`python3 -m layout.draw [CELL ...]` draws the named cells (all four by default), writes build/gds/CELL.gds
+Every leaf cell (hs_ota, hs_ccii, hs_r12, hs_cint, hs_ls, hs_bias, hs_dac, hs_buf, hs_pd) is drawn by a Python
+script in layout/, one function a cell.
+`python3 -m layout.draw [CELL ...]` draws the named cells (all of them by default), writes build/gds/CELL.gds
 and doc/layout_CELL.png, and prints the two rule measures below for each cell. It exits non-zero if any
 cell fails. The GDS is built, never committed. The kit's DRC and LVS in the sign-off are the checks, and the
 script judges nothing.
@@ -105,6 +106,148 @@ The cell is 89.5 x 93.7 um, with the error amplifier in the left column and the 
 Finger counts differ from the schematic where the drawing needed it (XMT 20, the mirror 8, and so on);
 total width and length are the schematic's, and LVS merges the fingers.
 
+## hs_dac
+
+The 88 units and their dummies form one array of nine rows. Each row is a 12-finger nmosHV of 5/4 um fingers
+with a dummy at both ends. The two fingers on either side of a drain strip always belong to one bit, so the
+plan is written in drain-sharing pairs. It is point-symmetric about the drain strip of bit 1 in the middle
+row. Bit 0 and the odd base unit take the two places beside it, and each of them shares its drain strip with
+a dummy. Rows are mirrored in pairs, so two rows share either a p+ tie row or one NB gate bar.
+
+- Each bit's drains reach a Metal3 track in each row and a Metal2 collector, which rises to its switch above
+  the array. The switches stand in port order outside the array.
+- The switches' drains fan in on four shared Metal3 levels to the tail ports, which sit at a 0.7 um pitch on
+  the top edge (T5 to TB from left to right, as at the OTA's bottom edge).
+- The cell has 20 dummies: 18 at the row ends and the two beside the centre.
+
+| port | layer | place |
+|---|---|---|
+| T5 ... TB | Metal2 | top edge, 0.7 um pitch |
+| D5 to D2 | Metal3 | left edge |
+| EN, D0, D1 | Metal3 | right edge |
+| NB | Metal2 | bottom edge |
+| VSS | Metal1 | bottom tie |
+
+## hs_bias
+
+XDIODE, XIBC and XIBB share three rows of 8-finger nmosHV (4.25/4 um) with a dummy at both ends. Each device
+has one drain-sharing pair in every row and every column of a 3 x 3 Latin square, so all three centroids sit
+on the array centre. Drains reach Metal3 tracks and three Metal2 risers, and the NB riser also takes both gate
+bars. XSWITCH and XCLAMPNB stand above the array on either side of the NB riser. Every signal port (EN, IREF,
+NB, ENB, IBC, IBB) is on Metal2 at the top edge. VDD has no device in this cell and is a Metal1 stub for the
+level above.
+
+## hs_ls
+
+The shifter is 7.8 x 17.2 um and is placed seven times at a 7.8 um pitch. VDDD, VSS and VDD run as 0.5 um
+rails across the full width, so abutted shifters share them. The input PMOS XIP stands on the VDDD rail in its
+own well. XN1 and XN2 hang from the VSS rail on either side of XIN, and the output NMOS stand on it. The output
+PMOS hang from the VDD rail, and the keepers XP1 and XP2 stand above it in the same VDD well. Each latch node
+rises on Metal2 from its pull-down, meets both output gates between the output devices, and goes on to its
+keeper's drain. Every device and tie keeps 0.62 um from the side edges, so a row of shifters, with or without
+mirrored neighbours, passes the kit's DRC.
+
+| port | layer | place |
+|---|---|---|
+| A | Metal2 | bottom edge |
+| Y, YB | Metal2 | top edge |
+| VDDD, VSS, VDD | Metal1 | full-width rails |
+
+## hs_pd
+
+The cell is 55.6 x 22.5 um. It stands in the shifters' row on the same three rails and reaches 5.3 um
+further towards the core. The detector's four 0.5/50 um PMOS lie under the VSS rail, stacked at a 0.8 um pitch
+in a VDD well of their own, with their gates joined into one poly plate on the VDDD rail. Between the VSS and
+VDD rails the logic runs left to right: the detector NMOS, the inverter, the NAND, the run and ENB drivers,
+then the stop, go and EN drivers, each stage an NMOS under a PMOS. The transmission gates stand above the VDD
+rail, and Z, OUT and VREF run straight up to the top edge. The 24/12 um drivers have 12 fingers and the Z
+switches 2, with the schematic's total widths.
+
+| port | layer | place |
+|---|---|---|
+| ENIN | Metal3 | bottom edge |
+| ENB, EN, Z, OUT, VREF | Metal2 | top edge |
+| VDDD, VSS, VDD | Metal1 | full-width rails, as in hs_ls |
+
+## hs_buf
+
+The cell is 103.8 x 107.2 um. XCF (60 um) and XCS (36 um) hang below the VSS rail with their bottom plates
+tied to it, XRZ stands in the gap between them and XRS (rhigh, 40 um) lies under XCS. Above the rail come the
+NMOS row, a channel, the PMOS wells, a second channel and the VDD row under the VDD rail.
+
+- The pair XMA/XMF is two rows of 40 fingers of 7.5 um in one well on the tail, ABBA five times in the upper
+  row and the complement in the lower, so both centroids coincide. The tail tie and XMCB sit between the rows.
+- XCA and XCB stand side by side in wells on their sources, and XM1 in a well on OUT.
+- The devices that carry ratios stand side by side: XMB, XMT, XMPS and XMPC above the pair; XMD and XM2;
+  XMNS and XMK; XNA and XNB.
+- Every internal net carries a text label for the benches' probes.
+
+| port | layer | place |
+|---|---|---|
+| INP, OUT | Metal3 | left edge |
+| IB, EN, ENB | Metal3 | right edge |
+| VDD, VSS | Metal1 | rails across the cell (VSS between the capacitors and the transistors) |
+
+## hakea_shift
+
+The macro is 273.8 x 289.6 um (0.0793 mm2). The capacitor takes the lower left corner, and the VDCC stands in
+a column on its right. From the bottom of the column: hs_r12, turned so that X faces the CCII's X line and W
+its W line, then the CCII, then the OTA, mirrored so that its tails face up. hs_dac stands on the OTA's tails,
+mirrored too, and overhangs the capacitor by 26 um. hs_buf is turned a quarter so that OUT is on the top edge,
+and stands over the capacitor. The seven shifters and hs_pd run along the top edge over the DAC, mirrored so
+that their inputs face the edge, inside a 1 um p+ ring 1 um clear of the cells. hs_bias stands under the
+ring's east end, below IREF. Every position comes from the leaves' bounding boxes and pins.
+
+- Lines between leaves are straight Metal2 and Metal3. Metal4 and Metal5 are used over the cells that leave
+  them free, and Metal2 to Metal4 over the capacitor, whose bottom plate (Metal5) is VSS. The script records
+  each shape with its net and refuses two nets closer than the kit's spacing before the kit's DRC and LVS run.
+- The OTA's output current reaches the capacitor's plate on a line of its own. The CCII's Z, the OTA's N and
+  the hold switch read the plate on a second line, so the drop of the first never reaches an input.
+- X runs down the CCII's own X line on 0.7 um Metal4 to R1, with nine cuts a via level, which adds about
+  7 ohm outside the follower's loop. IN reaches R1 and R2 from its pin on 1 um Metal2 (about 2 ohm). The
+  extraction is capacitance only, so these resistances are estimates from the kit's sheet and via figures.
+- The code lines leave the shifters on Metal4 and land on the DAC's gate pins lowest first, which is why
+  XLS0 stands west of XLS1 and CODE0 west of CODE1.
+- VDD is a Metal5 strap over the logic row, joining straps down the side channel (the buffer's rail) and the
+  east edge (hs_bias, the OTA and the CCII). VSS is the capacitor's bottom plate, a Metal5 strap to the DAC's
+  and hs_bias's ties, via stacks from the CCII's and the buffer's rails, and Metal1 or Metal2 joins to every
+  ring. VDDD is a Metal4 strap to the row's west end.
+- `python3 -m layout.lef hakea_shift` writes the abstract (build/lef/hakea_shift.lef) from the GDS: CLASS
+  BLOCK, SIZE, the pins in the schematic's port order, and OBS on every metal up to Metal5. TopMetal1 and
+  TopMetal2 over the capacitor are not in the OBS, so the chip's router must keep them clear of the macro.
+
+| pin | layer | place |
+|---|---|---|
+| CODE5..CODE2, CODE0, CODE1, EN, VREF, IREF | Metal2 | top edge |
+| OUT | Metal3 | top edge, above hs_buf |
+| VDD, VDDD | Metal5, Metal4 | top edge |
+| IN | Metal2 | bottom edge, beside hs_r12 |
+| VSS | Metal5 | bottom edge, on the capacitor's plate |
+
+### Wire loads
+
+The macro benches simulate every leaf extracted and the top level as its schematic, with the wires between
+blocks as capacitors from benches/lib/wires.sp. The drawn top's extracted capacitance on each net, less what
+its leaves hold on their own, was read against the floorplan's estimate, and each load was raised where the
+drawing has more.
+
+| net | estimate (fF) | drawn (fF) | in the benches (fF) |
+|---|---|---|---|
+| z | 20 | 14.7 | 20 |
+| x | 10 | 11.6 | 12 |
+| w | 20 | 48.2 | 50 |
+| IN | 30 | 17.3 | 30 |
+| OUT | 20 | 21.7 | 22 |
+| run | 60 | 94.9 | 95 |
+| run_b | 60 | 90.7 | 91 |
+| iref | 20 | 3.1 | 20 |
+| nb | 20 | 13.7 | 20 |
+| ibc | 20 | 65.0 | 65 |
+| ibb | 20 | 42.1 | 43 |
+| tb, t0..t5 | 10 each | 0.6 to 0.8 | 10 each |
+| d0..d5 | none | 6.3 to 14.8 | 15 each |
+| en_raw | none | 2.8 | 5 |
+
 ## Rule measures
 
 Two of the kit's rules are also measured by the drawing script on the drawn polygons:
@@ -123,6 +266,12 @@ notch) is left to the DRC. "None" means that no wide line of that kind has a nei
 | hs_ccii | 12.73 | 0.29 | 1.00 (Metal5) | 1.00 (Metal5) | no wide line |
 | hs_r12 | no N+ area | 1.72 | 5.40 (Metal2) | no wide line | no wide line |
 | hs_cint | no N+ area | none | 3.00 (Metal5) | none (Metal5) | no wide line |
+| hs_dac | 5.70 | 0.50 | no wide line | no wide line | no wide line |
+| hs_bias | 5.20 | 0.50 | no wide line | no wide line | no wide line |
+| hs_ls | 2.55 | 1.23 | no wide line | no wide line | no wide line |
+| hs_pd | 13.80 | 0.24 | no wide line | no wide line | no wide line |
+| hs_buf | 5.50 | 0.29 | 4.80 (Metal5) | 4.80 (Metal5) | no wide line |
+| hakea_shift | 16.05 | 0.24 | 0.255 (Metal4) | 1.00 (Metal5) | no wide line |
 
 ## Sign-off of the drawn cells
 
@@ -137,6 +286,11 @@ configuration holds the drawn cell alone.
 | hs_ccii | follower loop phase margin at rest | at least 55 deg | 86.8 | 91.2 | 80.5 |
 | hs_r12 | R2/R1 at 1 MHz | 1.99 to 2.01 | 2.000 (R1 1.599 kohm) | 2.000 (1.787 kohm) | 2.000 (1.431 kohm) |
 | hs_cint | C at 1 MHz | 35 to 45 pF | 40.13 | 44.14 | 36.13 |
+| hs_dac | tail current at code 63 over code 0 | 3.50 to 3.54 | 3.5200 | 3.5200 | 3.5200 |
+| hs_bias | IBC and IBB with 10 uA into IREF | 9.5 to 11.5 uA | 10.38 to 10.39 | 10.27 to 10.28 | 10.52 to 10.53 |
+| hs_ls | A's edge to Y and YB within 10 % of their rails, 20 fF | at most 20 ns | 2.35 | 3.81 | 1.58 (ss_cold 2.87) |
+| hs_pd | OUT to within 1 mV of VREF on 5 pF, EN low | at most 150 ns | 52.3 | 96.9 | 31.2 |
+| hs_buf | least loop margin into 5 pF | at least 55 deg | 69.6 | 73.6 | 65.2 |
 
 The capacitance limits allow the kit's 10 % MIM spread at the wcs and bcs corners. The ratio is exact
 because no mismatch is simulated. Every cell passes DRC and LVS. Extracted wiring: hs_ota 450.5 fF, hs_ccii
