@@ -79,10 +79,10 @@ def test_every_row_of_the_limits_file_is_in_the_table(tmp_path):
 
 def test_own_rows_and_samples(tmp_path):
     rows = characteristics(generate(CASE, tmp_path / "doc"))
-    assert rows["buffer_step_settle"]["source"] == "buffer schematic"
+    assert rows["buffer_step_settle"]["source"] == "buffer extracted"
     assert rows["buffer_step_settle"]["ff_hot"] == "45.1"
     assert rows["phase_step_mismatch"]["tt"] == "2.024, worst of 3 samples"
-    assert rows["out_dc_error_mismatch"]["source"] == "extracted core, rest schematic"
+    assert rows["out_dc_error_mismatch"]["source"] == "every leaf extracted, top schematic"
 
 
 def test_plots_are_written_at_640_by_400(tmp_path):

@@ -21,14 +21,27 @@ IN --+-- P [hs_ota: 7 pair slices, one cascoded mirror] Z --+-- [hs_cint 40 pF] 
 EN, VDDD, VREF --[hs_pd]--> run/run_b to every block; Z and OUT held at VREF while powered down
 ```
 
-The core (hs_ota, hs_ccii, hs_r12 and hs_cint) is drawn by the layout script in layout/ and passes the kit's
-DRC and LVS; the sign-off simulates its extracted netlists (capacitance only) in every macro bench, with the
-rest of the macro as schematics. doc/layout.md describes the drawing and its matching.
+The whole macro is drawn by the layout script in layout/: every leaf cell, one function a cell, and the top
+cell hakea_shift from fixed positions and straight wires. Every leaf and the top pass the kit's DRC and LVS,
+and the top has an abstract (LEF) for the chip's floorplan. The macro benches simulate every leaf from its
+extracted netlist (capacitance only, with the kit's pre-layout gate charge) and the top level as its schematic
+with the drawn wires' capacitance. doc/layout.md describes the drawing, its matching and the wire loads.
+
+![hakea_shift](doc/layout_hakea_shift.png)
+
+hakea_shift, 273.8 x 289.6 um (0.0793 mm2): hs_cint in the lower left corner, the VDCC column on its right
+(hs_r12, hs_ccii, hs_ota), hs_dac on the OTA's tails, hs_buf at the OUT edge, and the shifters and hs_pd along
+the top edge inside a substrate-tie ring.
 
 | hs_ota | hs_ccii | hs_r12 | hs_cint |
 |---|---|---|---|
 | ![hs_ota](doc/layout_hs_ota.png) | ![hs_ccii](doc/layout_hs_ccii.png) | ![hs_r12](doc/layout_hs_r12.png) | ![hs_cint](doc/layout_hs_cint.png) |
-| 97.3 x 59.7 um: seven pair slices common-centroid in a dummy ring, cascoded mirror | 89.5 x 93.7 um: common-centroid pair, output and W copy interdigitated, 3.5 pF gate link | R2A R1 R2B between end dummies | nine 4.4 pF cap_cmim plates, top plate on Z |
+| 97.3 x 59.7 um: seven pair slices common-centroid in a dummy ring, cascoded mirror | 89.6 x 93.7 um: common-centroid pair and loads, output and W copy interdigitated between end dummies, 3.5 pF gate link | R2A R1 R2B between end dummies | nine 4.4 pF cap_cmim plates, top plate on Z |
+
+| hs_dac | hs_bias | hs_buf | hs_ls, hs_pd |
+|---|---|---|---|
+| ![hs_dac](doc/layout_hs_dac.png) | ![hs_bias](doc/layout_hs_bias.png) | ![hs_buf](doc/layout_hs_buf.png) | ![hs_ls](doc/layout_hs_ls.png) ![hs_pd](doc/layout_hs_pd.png) |
+| 56.3 x 68.6 um: 88 units in one common-centroid array with 20 dummies, switches outside | 38.7 x 26.3 um: reference and its two copies in a 3 x 3 Latin square | 103.8 x 107.2 um: common-centroid pair, ratio devices side by side | 7.8 x 17.2 um shifter, placed seven times; 55.6 x 22.5 um power-down cell on the same rails |
 
 ## Pins
 
@@ -116,7 +129,7 @@ THD within 1.4 dB of the thd bench at every code and the noise within 1 %. At a 
 `make model` fits the model at every corner and writes its records to build/records/ (phase against code,
 THD against amplitude and code, output noise density), `make drift` runs the model bench at typical from -40
 to 125 C, and `make behaviour` runs the code-step, overload, EN and VDDD benches; the datasheet reads all
-three. `make layout` draws the core into build/gds/ and doc/layout_CELL.png. `make corners`, `make mc`,
+three. `make layout` draws every cell and the top into build/gds/ and doc/layout_CELL.png, with the top's abstract in build/lef/. `make corners`, `make mc`,
 `make crossings` and `make blocks` run the macro benches at every corner, the mismatch records, the crossings
 of the ranges and each block's own bench (doc/corners.md has their results). `make tables` writes the gm/ID tables to build/tables/, and
 `python3 -m hakea.budget` prints the table figures that "Budgets" quotes.
@@ -134,7 +147,7 @@ that failed is on the pending list.
 | cells/ | one hand-written SPICE subcircuit a block; hakea_shift.spice is the top |
 | benches/ | the ngspice decks of the specification's rows; benches/blocks/ the blocks' own benches; benches/cells/ the drawn cells' benches; benches/model/ the model's block decks; benches/behaviour/ the behaviour benches |
 | hakea/ | tables, measurements, the post scripts of the benches, the model and its bench, records and the datasheet generator |
-| layout/ | the layout script of the core: the kit's devices through KLayout, placed and wired with gdstk |
-| signoff/ | the sign-off configurations (the macro and each drawn cell), the locked limits and the pending list |
+| layout/ | the layout script, one function a cell and the top: the kit's devices through KLayout, placed and wired with gdstk; the abstract writer |
+| signoff/ | the sign-off configurations (the macro's rows, the drawn top and each leaf), the locked limits and the pending list |
 | doc/ | the datasheet, design review and its evidence, budgets, failures, corners and mismatch, layout, the model |
 | tests/ | pytest tests of the measurements; tests/faults/ the planted faults |

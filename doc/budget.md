@@ -138,6 +138,11 @@ C7. Output and copy devices 24 uA quiescent (replicas XMRN1 and XMRP1 at 1/8, ea
     thd bench reads -48.7 dB at ss_hot and ff_hot, at the cost of 4 uV more noise (C17). The area sets alpha's
     mismatch, which the gain row counts twice: with PMOS 6/0.4 and NMOS 4.5/1 um the 30 samples of the phase
     bench at tt gave a largest gain error of 0.594 dB (limit 0.6); at four times the area 0.381 dB.
+    The area also sets THD under mismatch: a sensitivity run put 0.09 % of HD2 on 1 % of current between a
+    device and its W copy at code 0. Now PMOS 24/1.6 um and NMOS 18/4 um (sixteen times the first cut's area),
+    with a current match of 0.4 and 0.5 % (sigma): thd_short over 10 samples reads -52.0 dB worst at tt and
+    -52.9 dB at ss_hot (extracted). The follower margin at the sinking peak is 60.1 degrees at ff_cold and
+    60.7 at ss_cold (extracted, pre_layout=1).
 C8. Output cascodes: PMOS 18/0.4 um, NMOS 4.5/0.45 um. W output resistance 23.4 Mohm and copy-drain
     capacitance 18 fF (ccii_block, tt) against R2 = 3.2 kohm and 0.2 pF.
 C9. VDD current: 10 (IB) + 171 (tail) + 5 (nbias) + 6 x 3 (lines) + 6 (class-AB) + 2 x 24 (X and W)
@@ -147,8 +152,11 @@ C10. IB family: PMOS L = 1 um at gm/ID 8 (0.76 A/m), 1.3 um of width per uA.
 C11. nbias family: NMOS L = 4 um; the 5 uA diode is 8.4/4 um.
 C12. Pair cascode line 1.0 V from an NMOS diode 1.5/4 um at 3 uA (gm/ID 5). Pair VSD over VDsat at
      ss_cold with Z = 1.35 V: 0.135 V (sweep, schematic).
-C13. Cascode lines from single long diodes at 3 uA: ncascode 1.05 V (NMOS 1.35/4 um, mirror drain 0.25 V at tt), ncascode_out 1.3 V
-     (NMOS 0.49/4 um, output NMOS VDS about 0.5 V), pcascode VDD - 1.3 V (PMOS 2.1/4 um).
+C13. Cascode lines from single long diodes at 3 uA: ncascode 1.05 V (NMOS 1.35/4 um, mirror drain 0.25 V at tt),
+     ncascode_out 1.9 V (NMOS 0.49/12 um), pcascode VDD - 1.8 V (PMOS 2.1/12 um). The output devices keep
+     0.93 V (NMOS) and 0.77 V (PMOS) of VDS against 0.29 and 0.24 V of VDsat at rest, so they stay saturated
+     at the carrier's peak; at 1.3 V they entered triode there, and the cascodes' offsets then moved the W
+     copy's current (R17). The output cascodes keep 0.67 V (NMOS) and 0.93 V (PMOS) of VDS at tt.
 C14. Sense resistor: one rppd 2/1 um, 164 ohm at tt; adds 10 uV of thermal noise at W. It stays the
      size that the macro's loop bench assumes for its probe current.
 C15. Compensation at gate_n: cap_cmim 24 x 24 um (0.87 pF) through rppd 1/6 um (1.6 kohm), a zero near
@@ -184,11 +192,11 @@ Currents are at tt with 10 uA into IB.
 - B5. Mirror load: NMOS L = 3.5 um, W = 14.6 um, gm/ID 5.1 (gm 0.15 mS, VDsat 0.32 V), so its noise is 0.27 of the pair's in power (8.2 uV each); drive node at ss_cold, lowest input: XNB VDS 0.54 V against VDsat 0.29 V. L = 3.5 um instead of 4 um raises the mirror pole for the outer margin.
 - B6. Output stage: sink 35 uA splits into M1 = N/(N+1) and the shunt diode 1/(N+1) with N = W(M2)/W(MD) = 30/9 = 3.3: M1 and M2 27.3 uA, XMD 7.4 uA. M1 L = 0.4 um gm/ID 12.7, W = 45 um, gm 0.35 mS, VSG 0.70 V (tt), 0.84 V (ss_cold).
 - B7. Inner loop: T(0) = N = 3.4 (bench 3.44), poles gm1/CL = 0.35 mS / 5 pF (11 MHz) and gm(MD)/C(shunt) = 84 uS / 50 fF (270 MHz); simulated 36.6 MHz with 67.5 deg (tt), 62.4 deg (ff_cold). N came down from 4.6 because the stronger pair and the zero of B8 raise the outer loop's gain near 40 MHz, which cost the inner loop about 2 deg at N = 4.6.
-- B8. Outer loop: gm(pair)/(2 pi C) with C = 5.4 pF cap_cmim (60 um square) on the drive node gives 16.6 MHz, simulated 15.5 MHz with 64.8 deg (tt) and 59.4 deg (ff_cold). A 290 ohm rppd (2 x 2 um) in series with C puts a zero at 100 MHz against the mirror and FVF poles: about 4 deg of outer margin for 1 deg of inner margin.
+- B8. Outer loop: gm(pair)/(2 pi C) with C = 5.4 pF cap_cmim (60 um square) on the drive node gives 16.6 MHz. A 552 ohm rppd (2 x 4 um) in series with C puts a zero at 53 MHz against the mirror and FVF poles: 71.7/68.2 degrees (outer/inner, tt) and 66.5/63.4 (ff_cold) on the schematic, 62.3/59.8 at ff_cold drawn with the pre-layout gate charge. The first cut's 290 ohm (zero at 100 MHz) left 55.4 degrees at ff_cold once drawn.
 - B9. Fold node: cascode bias diode 1 x 10 um at 1.25 uA, VGS 1.14 V; fold at 0.44 V (tt), 0.40 V (ss_cold), against sink VDsat 0.18 V; M1 VSD at the lowest output 1.06 V (tt), 0.95 V (ss_cold).
 - B10. Sink line filter: 130 kohm rhigh (0.5 x 40 um) from the XMNS diode (1/gm = 38 kohm) into 1.94 pF gives 0.5 MHz. The line's noise, mirrored 14 x into the fold node, reached OUT as 11.7 uV with the diode alone at 2 MHz; with the resistor the diode, its PMOS feed, the IB diode and the resistor give 4.6 uV together.
 - B11. Lag at 1 MHz of a type-1 loop is about f/f(crossing): 15.5 MHz gives 3.7 deg, simulated 3.55 deg (tt) and 5.09 deg (ss_hot); 0.6 deg would need a 95 MHz crossing, so an output conductance gm1 (1 + N) near 10 mS into 5 pF (about 120 uA in M1).
-- B12. DC gain of the error amplifier gm/(gds(load) + gds(pair)/(gm rds(cascode))) = 0.56 mS / 0.85 uS, about 660 (bench 658); gain error at 1 MHz 0.17 % (tt), 0.31 % (ss_hot).
+- B12. DC gain of the error amplifier gm/(gds(load) + gds(pair)/(gm rds(cascode))) = 0.56 mS / 0.85 uS, about 660 (bench 658); gain error at 1 MHz 0.22 % (tt), 0.40 % (ss_hot) with the zero of B8 at 53 MHz.
 - B13. Pair cascodes: PMOS L = 0.4 um, W = 40 um at gm/ID 12, gates at the tail less the VSG of a 1 x 3 um PMOS diode at 1 uA (1.09 V against the cascodes' 0.70 V), so the pair's VSD stays 0.39 V (tt), 0.30 V (ss_cold), 0.50 V (ff_hot) at every input level, against VDsat 0.09 to 0.14 V; cascode VSD >= 0.38 V against VDsat 0.18 V (ss_hot, lowest input). The pair's drains follow the input, so its Cgd is bootstrapped too: input capacitance 4.2 fF (tt), 5.3 fF (ss_hot).
 - B14. Output noise 0.1-10 MHz, ideal drive: 28.2 uV (tt): pair 2 x 15.8, mirror 2 x 8.2, M1 7.3, fold sink 5.9, outer probe resistor 5.1, sink filter resistor 3.1, zero resistor 2.4, the rest below 3 uV each. In the macro's noise bench (schematic, tt) the buffer's share at OUT is 28.3 uV at codes 0 and 63.
 

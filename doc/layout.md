@@ -91,20 +91,36 @@ the centre.
 
 ## hs_ccii
 
-The cell is 89.5 x 93.7 um, with the error amplifier in the left column and the output stage in the right.
+The cell is 89.6 x 93.7 um, with the error amplifier in the left column, the output stage in the right under
+XCC, and the bias row along the bottom.
 
-- The pair XMP1/XMP2 is two rows of 36 fingers of 6.34 um in one well on the tail, tied between the rows.
-  The first row's drains run ABBA four times then AB, and the second row is the complement, so the two
-  centroids coincide. The pair cascodes, the mirror cascodes and the mirror halves stand side by side below.
-- The output devices and their W copies are interdigitated ABBA (XMNO with XMNOW, XMPO with XMPOW), the
-  output cascodes side by side, and the class-AB replicas XMRN1 and XMRP1 beside the devices they copy.
-  XMRN2 and XMRP2 sit beside the floating pair XMFN and XMFP.
-- XCAB (3.5 pF) sits above the output stage and XCC beside it on the VSS rail, with XRC under XCAB's edge
-  and the sense resistor XRS between sense and X.
-- sense, gate_n, gate_p and the other inner nets carry text labels for the benches' probes.
+- The pair XMP1/XMP2 is two rows of 36 fingers of 6.34 um in one well on the tail, tied between the rows. The
+  first row's drains run ABBA four times then AB, and the second row is the complement, so the two centroids
+  coincide.
+- The loads are common-centroid as well. The mirror XMN1/XMN2 is one 16-finger row on a common source with its
+  drains B A A B B A A B. The mirror cascodes and the pair cascodes each stand A B A, with XMCN2 and XMCP2 whole
+  in the middle and XMCN1 and XMCP1 halved at the ends. Every PMOS cascode has a well of its own on its source.
+- XMNO with XMNOW (drains A B B A) and XMPO with XMPOW (A B B A A B B A) are each one row with a dummy finger at
+  both ends on the row's rail, so no finger of a W copy ends a row. The schematic lists the four dummies. The
+  output cascodes stand side by side between the rows, and the class-AB replicas XMRN1 and XMRP1 beside the
+  rows they copy.
+- XCC lies on the VSS rail over the output stage and XCAB (3.5 pF) above it. XRC lies on its side between them,
+  one end under XCAB's bottom plate (gate_n) and the other clear of both plates, where a TopMetal1 tab takes
+  comp onto XCC's top plate. XRS sits between sense and X.
+- The 12 um cascode bias diodes XMDO and XMDP lengthen the bias row. XMRN2 and XMRP2 sit beside the floating
+  pair XMFN and XMFP.
+- Metal4 is left free under X and W, where the top level runs them down to hs_r12. sense, gate_n, gate_p and
+  the other inner nets carry text labels for the benches' probes.
 
-Finger counts differ from the schematic where the drawing needed it (XMT 20, the mirror 8, and so on);
-total width and length are the schematic's, and LVS merges the fingers.
+Finger counts differ from the schematic where the drawing needed it (XMT 20, XMNO and XMNOW 4 fingers of
+4.5 um each, and so on). Total width and length are the schematic's, and LVS merges the fingers.
+
+| port | layer | place |
+|---|---|---|
+| IB, EN, ENB | Metal3 | left edge, bias channel |
+| Z | Metal2 | left, the pair's gate line |
+| X, W | Metal3 | output level, left and middle of the output stage |
+| VDD, VSS | Metal1 | bottom rail, rail above the bias row |
 
 ## hs_dac
 
@@ -263,7 +279,7 @@ notch) is left to the DRC. "None" means that no wide line of that kind has a nei
 | cell | LU.b farthest N+ (um) | Metal1 > 0.3 um | Metal2-5 > 0.39 um | Metal2-5 > 10 um | TopMetal2 > 5 um |
 |---|---|---|---|---|---|
 | hs_ota | 16.10 | 0.72 | none | none | no wide line |
-| hs_ccii | 12.73 | 0.29 | 1.00 (Metal5) | 1.00 (Metal5) | no wide line |
+| hs_ccii | 13.43 | 0.29 | 1.00 (Metal5) | 1.00 (Metal5) | no wide line |
 | hs_r12 | no N+ area | 1.72 | 5.40 (Metal2) | no wide line | no wide line |
 | hs_cint | no N+ area | none | 3.00 (Metal5) | none (Metal5) | no wide line |
 | hs_dac | 5.70 | 0.50 | no wide line | no wide line | no wide line |
@@ -283,7 +299,7 @@ configuration holds the drawn cell alone.
 | cell | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | hs_ota | gm at code 63 over gm at code 0 | 3.45 to 3.60 | 3.506 | 3.499 | 3.510 |
-| hs_ccii | follower loop phase margin at rest | at least 55 deg | 86.8 | 91.2 | 80.5 |
+| hs_ccii | follower loop phase margin at rest | at least 55 deg | 77.9 | 82.0 | 73.3 |
 | hs_r12 | R2/R1 at 1 MHz | 1.99 to 2.01 | 2.000 (R1 1.599 kohm) | 2.000 (1.787 kohm) | 2.000 (1.431 kohm) |
 | hs_cint | C at 1 MHz | 35 to 45 pF | 40.13 | 44.14 | 36.13 |
 | hs_dac | tail current at code 63 over code 0 | 3.50 to 3.54 | 3.5200 | 3.5200 | 3.5200 |
@@ -291,27 +307,30 @@ configuration holds the drawn cell alone.
 | hs_ls | A's edge to Y and YB within 10 % of their rails, 20 fF | at most 20 ns | 2.35 | 3.81 | 1.58 (ss_cold 2.87) |
 | hs_pd | OUT to within 1 mV of VREF on 5 pF, EN low | at most 150 ns | 52.3 | 96.9 | 31.2 |
 | hs_buf | least loop margin into 5 pF | at least 55 deg | 69.6 | 73.6 | 65.2 |
+| hakea_shift | lag beyond 100 deg at code 0 and short of 80 deg at code 63, the nearer margin | at least 0 deg | 23.9 | 7.4 | 9.1 |
 
-The capacitance limits allow the kit's 10 % MIM spread at the wcs and bcs corners. The ratio is exact
-because no mismatch is simulated. Every cell passes DRC and LVS. Extracted wiring: hs_ota 450.5 fF, hs_ccii
-460.0 fF, hs_r12 20.8 fF, hs_cint 101.5 fF.
+The capacitance limits allow the kit's 10 % MIM spread at the wcs and bcs corners. The ratios are exact
+because no mismatch is simulated. Every cell passes DRC and LVS, and hakea_shift passes them as one cell with
+its abstract accepted by the lef check. Extracted wiring: hs_ota 450.5 fF, hs_ccii 525.2 fF, hs_r12 20.8 fF,
+hs_cint 101.5 fF, hs_buf 422.3 fF, hs_pd 73.1 fF, hs_ls 11.7 fF. The cells' own configurations and
+hakea_shift's simulate Magic's netlists as they are (pre_layout=0).
 
 ## Extraction
 
-The extracted netlists are capacitance only. Magic writes every gate finger as its own transistor, 286 in
-hs_ota and 213 in hs_ccii against 20 and 53 in their schematics, which made every operating point of a macro
-bench about 2.4 times slower. The macro benches therefore simulate the VDCC from Magic's netlists with their
-parallel fingers merged (`make extract`, hakea/merge.py): fingers on the same drain, gate, source, bulk,
-model and length become one transistor with the sum of their widths, junction areas and perimeters, tied
-dummies are dropped, and every extracted capacitance is kept. On the phase bench at tt (codes 0 to 9) the
-merged and the unmerged netlists agree within 0.001 degrees and 0.003 dB. The cells' own configurations
-simulate Magic's netlists as they are.
- Magic writes every transistor with pre_layout=0, which in the
-kit's model cards drops the allowance for gate overlap and fringe capacitance that the schematic carries,
-and the extraction does not add it back. The extracted core is therefore somewhat lighter on its gates than
-the schematic. On hs_ccii's own bench the follower's margin reads 6 to 9 degrees higher extracted than on
-the schematic (80.5 against 71.9 degrees at ff_cold), mostly from the pair XMP1 (about 7 degrees) and its
-cascode XMCP1 (about 3). The same netlist with pre_layout=1 forced on every transistor, which counts that
-capacitance twice, still gives 75.6, 82.7 and 67.8 degrees at tt, ss_hot and ff_cold. The macro's rows are
-judged on the extracted netlists as the sign-off makes them; where the schematic's figure is worse, the
-results table gives it beside the extracted one.
+The extracted netlists are capacitance only. Magic writes every gate finger as its own transistor (286 in
+hs_ota and 225 in hs_ccii against 20 and 57 in their schematics), which made every operating point of a macro
+bench about 2.4 times slower. The macro benches therefore simulate every drawn leaf that holds a transistor
+(hs_ota, hs_ccii, hs_dac, hs_bias, hs_ls, hs_pd, hs_buf) from Magic's netlist with its parallel fingers merged
+(`make extract`, hakea/merge.py): fingers on the same drain, gate, source, bulk, model and length become one
+transistor with the sum of their widths, junction areas and perimeters, tied dummies are dropped, and every
+extracted capacitance is kept. hs_r12 and hs_cint are simulated from the sign-off's own extraction. On the
+phase bench at tt (codes 0 to 9) the merged and the unmerged netlists agreed within 0.001 degrees and
+0.003 dB.
+
+Magic writes every transistor with pre_layout=0, which in the kit's model cards drops the gate overlap
+allowance (about 27 fF on each side of the CCII pair), and adds back only the part it extracts as wiring
+(about 5.5 fF). The merged netlists carry pre_layout=1 on every transistor instead, which counts a few fF of
+fringe twice, the safe side. The CCII's follower margin at the sinking peak on the macro loop bench then reads
+about 2.5 degrees below the schematic's (60.1 against 62.6 degrees at ff_cold, 60.7 against 63.4 at ss_cold),
+mostly from the pair's wiring. The cells' own configurations, which simulate Magic's netlists as they are, read
+2 to 5 degrees above the schematic on the CCII's own bench (73.3 against 68.1 at ff_cold).
