@@ -58,59 +58,60 @@ the top edge inside a substrate-tie ring.
 
 ## Results
 
-Figures from `make check` (`signoff run signoff/hakea.toml`) on this revision. Every macro row is judged on
-the extracted core (hs_ota, hs_ccii, hs_r12 and hs_cint, capacitance only) with the rest of the macro as
-schematics (kit models, junction areas, estimated wire loads); the buffer's own rows are judged on its
-schematic alone. The model's rows compare the Python model, fitted at each corner to block simulations on the
-same netlists, with the whole macro's AC in the same bench. The worst corner is the one whose figure is nearest
-its limit. Every binding row is met, and the verdict of signoff/hakea.toml is SIGNOFF PASS. The pending list
-keeps two items that gate nothing: the calibration search, which is later work, and THD under mismatch
-(below).
+Figures from the CI run of this revision (`make check`, `signoff run signoff/hakea.toml`). Every macro row is
+judged on the macro with every leaf extracted (capacitance only, merged fingers, the kit's pre-layout gate
+charge on every transistor) and the top level as its schematic, loaded with the drawn top's wire capacitance
+(benches/lib/wires.sp). The buffer's own rows are judged on hs_buf extracted. The model's rows compare the
+Python model, fitted at each corner to block simulations on the same netlists, with the whole macro's AC in the
+same bench. The worst corner is the one whose figure is nearest its limit. Every binding row is met, and every
+configuration (signoff/hakea.toml, signoff/hakea_shift.toml and the nine leaves) ends in SIGNOFF PASS. The
+pending list keeps one item that gates nothing: the calibration search, which is later work.
 
 | row | limit | tt | worst corner | bench | netlist |
 |---|---|---|---|---|---|
-| function_typical, function_corners: lag window reached in a transient, both IN DC levels | >= 20 deg | 20 | 20 (every corner) | function | extracted core, rest schematic |
-| phase_reach_100: largest lag over the codes | >= 100 deg | 123.3 | 108.7 (ff_cold) | phase | extracted core, rest schematic |
-| phase_reach_80: smallest lag over the codes | <= 80 deg | 55.1 | 72.3 (ss_hot) | phase | extracted core, rest schematic |
-| phase_step: largest adjacent-code step | <= 3 deg | 2.02 | 2.20 (ff_cold) | phase | extracted core, rest schematic |
-| phase_step_mismatch: 30 samples at tt | <= 3 deg | 2.05 | | phase | extracted core, rest schematic |
-| gain: largest gain error at 1 MHz | <= 0.6 dB | 0.23 | 0.32 (ss_hot) | phase | extracted core, rest schematic |
-| gain_mismatch: 30 samples at tt | <= 0.6 dB | 0.41 | | phase | extracted core, rest schematic |
-| thd: largest THD over the codes, 100 mV peak, both IN DC levels | <= -46 dB | -53.4 | -52.5 (ss_hot; the schematic gives -52.7) | thd | extracted core, rest schematic |
-| dynamic_range (tt): 100 mV peak over 0.1-10 MHz noise, worst code | >= 58 dB | 58.56 (83.4 uV) | | noise | extracted core, rest schematic |
-| power_on (tt), code 63 | <= 2 mW | 1.82 | | function | extracted core, rest schematic |
-| power_down_current, with the IREF source | <= 2 uA | 0.078 | 0.129 (ff_cold) | pd | extracted core, rest schematic |
-| power_down_output, carrier running | <= 50 mV | 0.17 | 0.32 (ss_hot) | pd | extracted core, rest schematic |
-| wakeup, codes 0 and 63 | <= 5 us | 1.25 | 1.5 (ss_cold) | wakeup | extracted core, rest schematic |
-| ccii_stability, at rest and at both peak currents | >= 55 deg | 85.4 | 76.8 (ff_cold; the schematic gives 66.9) | loop | extracted core, rest schematic |
-| buffer_stability (both loops, every crossing) | >= 55 deg | 64.8 | 59.3 (ff_cold) | loop | extracted core, rest schematic |
-| integrator_stability (every code) | >= 55 deg | 88.7 | 88.5 (ff_cold) | loop | extracted core, rest schematic |
-| model_agreement: largest lag difference, model against transistors, 64 codes | <= 1.5 deg | 0.033 | 0.045 (ss_cold) | model | model against extracted core, rest schematic |
-| gain_stretch (stretch) | <= 0.2 dB | 0.23, missed | 0.32 (ss_hot), missed | phase | extracted core, rest schematic |
-| thd_stretch (stretch) | <= -54 dB | -53.4, missed | -52.5 (ss_hot), missed | thd | extracted core, rest schematic |
-| out_dc_error_mismatch (own row): OUT's DC from IN's, 30 samples at tt | <= 20 mV | 15.4 (mean 6.8, sigma 3.4) | | function | extracted core, rest schematic |
-| buffer_step_overshoot (own row) | <= 15 % | 3.7 | 9.2 (ff_cold) | buf_block | buffer schematic |
-| buffer_step_settle (own row) | <= 200 ns | 38.8 | 45.1 (ff_hot) | buf_block | buffer schematic |
-| model_gain (own row) | <= 0.6 dB | 0.23 | 0.32 (ss_hot) | model | model |
-| model_thd (own row) | <= -46 dB | -53.0 | -51.8 (ss_hot) | model | model |
-| model_reach_100, model_reach_80 (own rows) | >= 100, <= 80 deg | 123.3, 55.1 | 108.7 (ff_cold), 72.3 (ss_hot) | model | model |
-| model_step (own row) | <= 3 deg | 2.01 | 2.20 (ff_cold) | model | model |
+| function_typical, function_corners: lag window reached in a transient, both IN DC levels | >= 20 deg | 20 | 20 (every corner) | function | leaves extracted, top schematic |
+| phase_reach_100: largest lag over the codes | >= 100 deg | 124.0 | 109.2 (ff_cold) | phase | leaves extracted, top schematic |
+| phase_reach_80: smallest lag over the codes | <= 80 deg | 55.3 | 72.7 (ss_hot) | phase | leaves extracted, top schematic |
+| phase_step: largest adjacent-code step | <= 3 deg | 2.03 | 2.21 (ff_cold) | phase | leaves extracted, top schematic |
+| phase_step_mismatch: 30 samples at tt | <= 3 deg | 2.07 | | phase | leaves extracted, top schematic |
+| gain: largest gain error at 1 MHz | <= 0.6 dB | 0.28 | 0.40 (ss_hot) | phase | leaves extracted, top schematic |
+| gain_mismatch: 30 samples at tt | <= 0.6 dB | 0.40 | | phase | leaves extracted, top schematic |
+| thd: largest THD over the codes, at least 100 mV peak at IN, both IN DC levels | <= -46 dB | -52.8 | -51.6 (ff_hot) | thd | leaves extracted, top schematic |
+| dynamic_range (tt): 100 mV peak over 0.1-10 MHz noise, worst code | >= 58 dB | 58.63 (82.8 uV) | | noise | leaves extracted, top schematic |
+| power_on (tt), code 63 | <= 2 mW | 1.83 | | function | leaves extracted, top schematic |
+| power_down_current, with the IREF source | <= 2 uA | 0.078 | 0.129 (ff_cold) | pd | leaves extracted, top schematic |
+| power_down_output, carrier running | <= 50 mV | 0.19 | 0.36 (ss_hot) | pd | leaves extracted, top schematic |
+| wakeup, codes 0 and 63 | <= 5 us | 1.75 | 2.13 (ss_cold) | wakeup | leaves extracted, top schematic |
+| ccii_stability, at rest and at both peak currents | >= 55 deg | 67.2 | 60.1 (ff_cold) | loop | leaves extracted, top schematic |
+| buffer_stability (both loops, every crossing) | >= 55 deg | 65.1 | 60.2 (ff_cold) | loop | leaves extracted, top schematic |
+| integrator_stability (every code) | >= 55 deg | 88.7 | 88.4 (ff_cold) | loop | leaves extracted, top schematic |
+| model_agreement: largest lag difference, model against transistors, 64 codes | <= 1.5 deg | 0.050 | 0.065 (ff_hot) | model | model against leaves extracted, top schematic |
+| gain_stretch (stretch) | <= 0.2 dB | 0.28, missed | 0.40 (ss_hot), missed | phase | leaves extracted, top schematic |
+| thd_stretch (stretch) | <= -54 dB | -52.8, missed | -51.6 (ff_hot), missed | thd | leaves extracted, top schematic |
+| thd_mismatch (own row): THD at code 0, 10 samples at tt and at ss_hot, every sample | <= -46 dB | -52.0 (mean -53.2, sigma 1.1) | -52.9 at ss_hot (mean -53.6, sigma 0.3) | thd_short | leaves extracted, top schematic |
+| out_dc_error_mismatch (own row): OUT's DC from IN's, 30 samples at tt | <= 20 mV | 12.8 (mean 5.9, sigma 2.9) | | function | leaves extracted, top schematic |
+| buffer_step_overshoot (own row) | <= 15 % | 1.0 | 6.1 (ff_cold) | buf_block | buffer extracted |
+| buffer_step_settle (own row) | <= 200 ns | 24.5 | 44.5 (ss_hot) | buf_block | buffer extracted |
+| model_gain (own row) | <= 0.6 dB | 0.28 | 0.40 (ss_hot) | model | model |
+| model_thd (own row) | <= -46 dB | -53.8 | -52.9 (ff_hot) | model | model |
+| model_reach_100, model_reach_80 (own rows) | >= 100, <= 80 deg | 123.9, 55.3 | 109.2 (ff_cold), 72.7 (ss_hot) | model | model |
+| model_step (own row) | <= 3 deg | 2.03 | 2.21 (ff_cold) | model | model |
+| macro_lag_reach (signoff/hakea_shift.toml): lag beyond 100 deg at code 0 and short of 80 deg at code 63, the nearer | >= 0 deg | 23.9 | 7.4 (ss_hot) | macro | the whole macro extracted as one cell |
 
-Magic's netlists drop the transistors' gate overlap and fringe capacitance, so the extracted CCII reads a
-higher loop margin than its schematic; where the schematic's figure is lower, the table gives it too
-(doc/layout.md, "Extraction"). Each drawn cell also has a configuration of its own (signoff/hs_ota.toml and
-the others) with DRC, LVS, extraction and one row on the cell alone; all four end in SIGNOFF PASS.
+The whole macro is also judged as one drawn cell in signoff/hakea_shift.toml: DRC and LVS of the top with
+every leaf in it, its abstract through the lef check, and the reach row above on Magic's netlist of the whole
+cell (79,279 um2, 2.49 pF of wiring). Each leaf has a configuration of its own with DRC, LVS, extraction and
+one row on the cell alone (doc/layout.md, "Sign-off of the drawn cells"). Those configurations simulate
+Magic's netlists as they are, without the pre-layout gate charge, so their margins read higher than the
+macro's (the CCII's follower 73.3 degrees at ff_cold there, 60.1 in the macro's loop bench).
 
-The crossings of the ranges (doc/corners.md) hold every binding row. The thinnest is THD at ss transistors
-with bcs passives at 125 C, -49.3 dB against -46 dB, which is not one of the locked corners. Mismatch costs
-more: over 10 fixed-seed samples at tt and at ss_hot (`make mc`), THD reaches -44.8 and -44.6 dB at code 0,
-beyond -46 dB, from the P and N halves of the CCII's W copy. The locked THD row has no samples, so this is not
-a failed row; it stays open on the pending list (thd_mismatch).
+The crossings of the ranges and the mismatch records are in doc/corners.md. THD under mismatch now holds: the
+W copy's output devices had entered triode at the carrier's peak, where their cascodes' offsets moved the
+copied current (doc/design_review.rst, R17).
 
-Wake-up is read in eighths of a carrier period after EN rises. The last CI run (`.ci/run` on a clean clone,
-8 cores) took 38 minutes. Most of it is the phase bench's 30 mismatch samples, whose every code's operating
-point falls back to gmin stepping (doc/design_review.rst, R13); the model bench at five corners and its
-planted fault add about 6 minutes.
+The last CI run (`.ci/run` on a clean clone, 8 cores) took 21.3 minutes of wall time and 127 CPU-minutes
+(user and system). The codes of the phase, loop and noise benches start from operating points learned at
+seven codes (hakea.sweep), about three times faster than gmin stepping at every code.
 
 ## Datasheet and model
 

@@ -168,8 +168,8 @@ Neither block holds a latch, and ls_block and pd_block, which do, converged dire
 
 `make mc` runs the phase bench's mismatch rows (phase_step_mismatch, gain_mismatch) from signoff/hakea.toml,
 and the records below from benches/mc.toml. That configuration includes signoff/hakea.toml and adds stretch
-rows with samples (out_dc_error_mismatch and function_mismatch, 30 at tt, thd_mismatch, 10 at tt and 10 at
-ss_hot), because `signoff sim --samples N` samples only rows that have samples. Every sample loads the kit's
+rows with samples (function_mismatch, 30 at tt, and thd_mismatch_codes, 10 at tt and 10 at ss_hot), because
+`signoff sim --samples N` samples only rows that have samples. Every sample loads the kit's
 `*_mismatch` model sections with `.option seed=N` (N = 1 to 30), and the plain run loads the corner sections.
 Each sample gave a different DC error and power, and signoff refuses a row whose samples all agree.
 
@@ -219,7 +219,26 @@ The thd samples run at tt and at the locked hot corner with the higher THD in a 
 `make mc` uses ss_hot, after the second run. Both are code 0 and 2 to 3 dB better than the ss_bcs_hot
 crossing (-49.3 dB).
 
-### THD bench, 10 samples at tt and 10 at ss_hot
+### THD at code 0, 30 samples at tt and 30 at ss_hot
+
+Command: `signoff sim benches/mc.toml thd_short --corner tt,ss_hot --samples 30 -j 2 --out build/mc/thd_short`
+(part of `make mc`), on the merged netlists of `make extract` with every leaf extracted, after the R17 change
+to hs_ccii. The bench is the thd deck at code 0, where the CCII carries its largest current and mismatch sets
+THD, at both IN levels, with at least 100 mV peak at IN. The own row thd_mismatch in signoff/hakea.toml holds
+the first 10 samples of each corner to -46 dB in CI.
+
+| corner | samples | worst | mean | sigma | mean + 3 sigma | best | budget |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | -51.9 dB (sample 12) | -53.1 dB | 0.77 dB | -50.8 dB | -55.0 dB | worst -46, mean + 3 sigma -48 |
+| ss_hot | 30 | -52.6 dB (sample 15) | -53.6 dB | 0.42 dB | -52.4 dB | -54.4 dB | worst -46, mean + 3 sigma -48 |
+
+Before the change the same bench on the schematic gave a worst of -45.6 dB, a mean of -50.0 dB and a sigma of
+2.9 dB over 10 samples at tt (the thd_ratios deck; "Design failures" holds the record).
+
+### THD bench, 10 samples at tt and 10 at ss_hot, before the R17 change
+
+The records below were made on the hs_ccii of the earlier revision (output devices 12/0.8 and 9/2 um, cascode
+bias 1.3 V), with only the core drawn.
 
 Command: `signoff sim benches/mc.toml thd --corner tt,ss_hot --samples 10 -j 7 --out build/mc/thd`, on the
 merged netlists of `make extract` (the VDCC, R1, R2 and the capacitor extracted, the rest schematic). The
@@ -230,9 +249,8 @@ plain runs beside them gave -53.4 dB (tt) and -52.5 dB (ss_hot).
 | tt | 10 | -44.8 dB (sample 4) | -50.1 dB | 3.0 dB | -53.6 dB | 1 |
 | ss_hot | 10 | -44.6 dB (sample 4) | -49.2 dB | 3.3 dB | -52.7 dB | 3 |
 
-Mismatch costs THD far more than the corners do. The worst samples sit above the -46 dB of the THD row, which
-is locked without samples, so no row fails; they are listed in signoff/pending (thd_mismatch) and in "Design
-failures". A code-0 transient of the macro at tt split by node (samples 1 to 4, `signoff sim` with a scratch
+Mismatch cost THD far more than the corners did. The worst samples sat above the -46 dB of the THD row, which
+is locked without samples, so no row failed; "Design failures" holds the attempts that followed. A code-0 transient of the macro at tt split by node (samples 1 to 4, `signoff sim` with a scratch
 row of samples) shows where: in sample 4, X stays clean (HD2 -69 dB in the current of R1) while the W current
 carries HD2 at -50 dB and OUT at -45 dB. The W copy's P and N halves copy with different ratios, so their
 difference multiplies the class-AB's even current (i_p + i_n), which swings with the carrier's square. In

@@ -75,41 +75,42 @@ reads "not measured".
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | degrees of the 80-100 degree lag window that the code range reaches, transient, typical corner | >= 20 deg | 20 |  |  |  |  | extracted core, rest schematic |
-| function_corners | degrees of the 80-100 degree lag window that the code range reaches, transient, every corner | >= 20 deg | 20 | 20 | 20 | 20 | 20 | extracted core, rest schematic |
-| phase_reach_100 | largest phase lag over the codes at 1 MHz (phase -100 degrees or beyond is reached) | >= 100 deg | 123.3 | 140 | 123.7 | 108.7 | 126.3 | extracted core, rest schematic |
-| phase_reach_80 | smallest phase lag over the codes at 1 MHz (phase -80 degrees or nearer is reached) | <= 80 deg | 55.09 | 72.28 | 55.67 | 43.66 | 57.53 | extracted core, rest schematic |
-| phase_step | largest phase change between adjacent codes at 1 MHz | <= 3 deg | 2.015 | 1.692 | 1.996 | 2.2 | 1.983 | extracted core, rest schematic |
-| phase_step_mismatch | largest adjacent-code phase step, 30 fixed-seed mismatch samples at typical | <= 3 deg | 2.049, worst of 30 samples |  |  |  |  | extracted core, rest schematic |
-| gain | largest \|gain\| at 1 MHz over the codes | <= 0.6 dB | 0.2306 | 0.3202 | 0.2213 | 0.1939 | 0.282 | extracted core, rest schematic |
-| gain_mismatch | largest \|gain\| at 1 MHz over the codes, 30 fixed-seed mismatch samples at typical | <= 0.6 dB | 0.4112, worst of 30 samples |  |  |  |  | extracted core, rest schematic |
-| gain_stretch (stretch) | stretch: largest \|gain\| at 1 MHz over the codes | <= 0.2 dB | 0.2306 | 0.3202 | 0.2213 | 0.1939 | 0.282 | extracted core, rest schematic |
-| thd | largest THD over the codes, 1 MHz, 100 mV peak input | <= -46 dB | -53.44 | -52.53 | -53.54 | -53.45 | -52.54 | extracted core, rest schematic |
-| thd_stretch (stretch) | stretch: largest THD over the codes, 1 MHz, 100 mV peak input | <= -54 dB | -53.44 | -52.53 | -53.54 | -53.45 | -52.54 | extracted core, rest schematic |
-| dynamic_range | smallest dynamic range over the codes | >= 58 dB | 58.56 |  |  |  |  | extracted core, rest schematic |
-| power_on | supply power enabled: VDD, VDDD and the IREF source on VDD, at the code that draws most | <= 2 mW | 1.819 |  |  |  |  | extracted core, rest schematic |
-| power_down_current | supply current powered down: VDD, VDDD and the IREF source on VDD (bound at fast and hot; held at every corner) | <= 2 uA | 0.07776 | 0.05082 | 0.06382 | 0.1292 | 0.1202 | extracted core, rest schematic |
-| power_down_output | largest \|V(OUT) - V(VREF)\| while powered down, with the carrier at the input | <= 50 mV | 0.1678 | 0.3181 | 0.1977 | 0.1035 | 0.1757 | extracted core, rest schematic |
-| wakeup | wake-up time, worst of the codes simulated | <= 5 us | 1.25 | 1.25 | 1.5 | 1.125 | 1 | extracted core, rest schematic |
-| ccii_stability | phase margin of the CCII follower loop | >= 55 deg | 85.4 | 89.88 | 78.85 | 76.76 | 84.27 | extracted core, rest schematic |
-| buffer_stability | phase margin of the output buffer loop with 5 pF | >= 55 deg | 64.77 | 68.88 | 66.43 | 59.32 | 63 | extracted core, rest schematic |
-| integrator_stability | phase margin of the OTA and capacitor loop, worst code | >= 55 deg | 88.74 | 88.94 | 88.88 | 88.53 | 88.6 | extracted core, rest schematic |
-| model_agreement | largest \|phase(model) - phase(transistors)\| at 1 MHz over the codes | <= 1.5 deg | 0.03254 | 0.03464 | 0.04483 | 0.02556 | 0.02319 | model (fitted to extracted core and schematic blocks) |
-| buffer_step_overshoot | overshoot of OUT for a 10 mV step at INP, 5 pF load | <= 15 % | 3.734 | 0.7512 | 2.434 | 9.219 | 5.175 | buffer schematic |
-| buffer_step_settle | settling of OUT for a 10 mV step at INP, 5 pF load | <= 200 ns | 38.77 | 35.37 | 34.19 | 31.25 | 45.1 | buffer schematic |
-| out_dc_error_mismatch | largest \|DC(OUT) - DC(IN)\| over codes 0 and 63 and both IN levels, 30 fixed-seed mismatch samples at typical | <= 20 mV | 15.36, worst of 30 samples |  |  |  |  | extracted core, rest schematic |
-| model_gain | largest \|gain\| at 1 MHz over the codes, model | <= 0.6 dB | 0.2295 | 0.3183 | 0.221 | 0.1932 | 0.2805 | model (fitted to extracted core and schematic blocks) |
-| model_thd | largest THD over the codes, 1 MHz, 100 mV peak input, model | <= -46 dB | -52.95 | -51.76 | -52.59 | -53.42 | -51.89 | model (fitted to extracted core and schematic blocks) |
-| model_reach_100 | largest phase lag over the codes at 1 MHz, model | >= 100 deg | 123.3 | 140 | 123.7 | 108.7 | 126.3 | model (fitted to extracted core and schematic blocks) |
-| model_reach_80 | smallest phase lag over the codes at 1 MHz, model | <= 80 deg | 55.12 | 72.32 | 55.71 | 43.69 | 57.55 | model (fitted to extracted core and schematic blocks) |
-| model_step | largest phase change between adjacent codes at 1 MHz, model | <= 3 deg | 2.015 | 1.691 | 1.995 | 2.199 | 1.982 | model (fitted to extracted core and schematic blocks) |
+| function_typical | degrees of the 80-100 degree lag window that the code range reaches, transient, typical corner | >= 20 deg | 20 |  |  |  |  | every leaf extracted, top schematic |
+| function_corners | degrees of the 80-100 degree lag window that the code range reaches, transient, every corner | >= 20 deg | 20 | 20 | 20 | 20 | 20 | every leaf extracted, top schematic |
+| phase_reach_100 | largest phase lag over the codes at 1 MHz (phase -100 degrees or beyond is reached) | >= 100 deg | 124 | 141 | 124.2 | 109.2 | 127.4 | every leaf extracted, top schematic |
+| phase_reach_80 | smallest phase lag over the codes at 1 MHz (phase -80 degrees or nearer is reached) | <= 80 deg | 55.31 | 72.7 | 55.85 | 43.8 | 57.85 | every leaf extracted, top schematic |
+| phase_step | largest phase change between adjacent codes at 1 MHz | <= 3 deg | 2.027 | 1.703 | 2.004 | 2.212 | 2.001 | every leaf extracted, top schematic |
+| phase_step_mismatch | largest adjacent-code phase step, 30 fixed-seed mismatch samples at typical | <= 3 deg | 2.066, worst of 30 samples |  |  |  |  | every leaf extracted, top schematic |
+| gain | largest \|gain\| at 1 MHz over the codes | <= 0.6 dB | 0.2832 | 0.402 | 0.2622 | 0.2322 | 0.3651 | every leaf extracted, top schematic |
+| gain_mismatch | largest \|gain\| at 1 MHz over the codes, 30 fixed-seed mismatch samples at typical | <= 0.6 dB | 0.3994, worst of 30 samples |  |  |  |  | every leaf extracted, top schematic |
+| gain_stretch (stretch) | stretch: largest \|gain\| at 1 MHz over the codes | <= 0.2 dB | 0.2832 | 0.402 | 0.2622 | 0.2322 | 0.3651 | every leaf extracted, top schematic |
+| thd | largest THD over the codes, 1 MHz, 100 mV peak input | <= -46 dB | -52.84 | -52.75 | -53.53 | -52.91 | -51.64 | every leaf extracted, top schematic |
+| thd_stretch (stretch) | stretch: largest THD over the codes, 1 MHz, 100 mV peak input | <= -54 dB | -52.84 | -52.75 | -53.53 | -52.91 | -51.64 | every leaf extracted, top schematic |
+| dynamic_range | smallest dynamic range over the codes | >= 58 dB | 58.63 |  |  |  |  | every leaf extracted, top schematic |
+| power_on | supply power enabled: VDD, VDDD and the IREF source on VDD, at the code that draws most | <= 2 mW | 1.83 |  |  |  |  | every leaf extracted, top schematic |
+| power_down_current | supply current powered down: VDD, VDDD and the IREF source on VDD (bound at fast and hot; held at every corner) | <= 2 uA | 0.07807 | 0.0513 | 0.06391 | 0.1294 | 0.1229 | every leaf extracted, top schematic |
+| power_down_output | largest \|V(OUT) - V(VREF)\| while powered down, with the carrier at the input | <= 50 mV | 0.1873 | 0.3586 | 0.2223 | 0.1133 | 0.1929 | every leaf extracted, top schematic |
+| wakeup | wake-up time, worst of the codes simulated | <= 5 us | 1.75 | 1.875 | 2.125 | 1.625 | 1.5 | every leaf extracted, top schematic |
+| ccii_stability | phase margin of the CCII follower loop | >= 55 deg | 67.2 | 74.92 | 60.74 | 60.06 | 71.81 | every leaf extracted, top schematic |
+| buffer_stability | phase margin of the output buffer loop with 5 pF | >= 55 deg | 65.1 | 69.64 | 64.76 | 60.23 | 65.1 | every leaf extracted, top schematic |
+| integrator_stability | phase margin of the OTA and capacitor loop, worst code | >= 55 deg | 88.66 | 88.87 | 88.82 | 88.44 | 88.5 | every leaf extracted, top schematic |
+| model_agreement | largest \|phase(model) - phase(transistors)\| at 1 MHz over the codes | <= 1.5 deg | 0.04973 | 0.0575 | 0.0428 | 0.04556 | 0.06461 | model (fitted to every leaf extracted) |
+| buffer_step_overshoot | overshoot of OUT for a 10 mV step at INP, 5 pF load | <= 15 % | 1.001 | 0 | 0 | 6.136 | 3.594 | buffer extracted |
+| buffer_step_settle | settling of OUT for a 10 mV step at INP, 5 pF load | <= 200 ns | 24.52 | 44.48 | 32.25 | 29.36 | 43.52 | buffer extracted |
+| out_dc_error_mismatch | largest \|DC(OUT) - DC(IN)\| over codes 0 and 63 and both IN levels, 30 fixed-seed mismatch samples at typical | <= 20 mV | 12.84, worst of 30 samples |  |  |  |  | every leaf extracted, top schematic |
+| model_gain | largest \|gain\| at 1 MHz over the codes, model | <= 0.6 dB | 0.2813 | 0.3995 | 0.2611 | 0.231 | 0.3613 | model (fitted to every leaf extracted) |
+| model_thd | largest THD over the codes, 1 MHz, 100 mV peak input, model | <= -46 dB | -53.83 | -53.65 | -53.44 | -54.36 | -52.94 | model (fitted to every leaf extracted) |
+| model_reach_100 | largest phase lag over the codes at 1 MHz, model | >= 100 deg | 123.9 | 141 | 124.1 | 109.2 | 127.3 | model (fitted to every leaf extracted) |
+| model_reach_80 | smallest phase lag over the codes at 1 MHz, model | <= 80 deg | 55.31 | 72.69 | 55.86 | 43.8 | 57.85 | model (fitted to every leaf extracted) |
+| model_step | largest phase change between adjacent codes at 1 MHz, model | <= 3 deg | 2.026 | 1.702 | 2.003 | 2.211 | 1.999 | model (fitted to every leaf extracted) |
+| thd_mismatch | THD at code 0, at least 100 mV peak at IN, both IN levels, 10 fixed-seed mismatch samples at typical and at ss_hot, every sample | <= -46 dB | -51.99, worst of 10 samples | -52.94, worst of 10 samples |  |  |  | every leaf extracted, top schematic |
 
 ## Phase and gain
 
 Code 0 gives the least OTA current and the most lag. The code range must cover lags from 80 to 100 degrees at
 every corner. The corners nearest those ends are ss_hot, where the smallest lag over the codes is
-72.28 degrees, and ff_cold, where the largest is 108.7 degrees. The largest adjacent-code
-step is 2.2 degrees (ff_cold). The dotted lines mark 80 and 100 degrees and the gain row's limits.
+72.7 degrees, and ff_cold, where the largest is 109.2 degrees. The largest adjacent-code
+step is 2.212 degrees (ff_cold). The dotted lines mark 80 and 100 degrees and the gain row's limits.
 
 ![phase lag against code](datasheet_lag.png)
 
@@ -117,21 +118,21 @@ step is 2.2 degrees (ff_cold). The dotted lines mark 80 and 100 degrees and the 
 
 ## Distortion
 
-The transistor-level THD row is -52.53 dB at its worst (ss_hot), over every code and both IN DC levels
-at 100 mV peak. The curves below are the model's, at tt and at ss_hot, the corner where the row is worst, and the model's records
+The transistor-level THD row is -51.64 dB at its worst (ff_hot), over every code and both IN DC levels
+at 100 mV peak. The curves below are the model's, at tt and at ff_hot, the corner where the row is worst, and the model's records
 (`make model`) carry every corner. The table gives the model's largest THD over the codes at each amplitude and
 the block whose harmonics are largest there.
 
 | corner | amplitude (mV peak) | largest THD (dB) | at code | HD2 (dB) | HD3 (dB) | largest harmonics in |
 |---|---|---|---|---|---|---|
-| tt | 25 | -66.11 | 63 | -66.12 | -91.66 | ota |
-| tt | 50 | -60.05 | 63 | -60.1 | -79.61 | ota |
-| tt | 100 | -52.95 | 0 | -56.61 | -55.4 | ccii |
-| tt | 200 | -42.6 | 0 | -50.59 | -43.36 | ota |
-| ss_hot | 25 | -67.37 | 63 | -67.42 | -87.06 | ota |
-| ss_hot | 50 | -61.21 | 63 | -61.4 | -75.02 | ota |
-| ss_hot | 100 | -51.76 | 0 | -58.94 | -52.68 | ccii |
-| ss_hot | 200 | -40.39 | 0 | -52.92 | -40.64 | ccii |
+| tt | 25 | -66 | 63 | -66 | -93.02 | ota |
+| tt | 50 | -59.95 | 63 | -59.98 | -80.98 | ota |
+| tt | 100 | -53.83 | 63 | -53.96 | -68.93 | ota |
+| tt | 200 | -45.6 | 0 | -49.82 | -47.66 | ota |
+| ff_hot | 25 | -65.81 | 63 | -65.81 | -93.99 | ota |
+| ff_hot | 50 | -59.75 | 0 | -60.05 | -71.5 | ccii |
+| ff_hot | 100 | -52.94 | 0 | -54.03 | -59.46 | ccii |
+| ff_hot | 200 | -44.69 | 0 | -48.01 | -47.42 | ccii |
 
 ![THD against code](datasheet_thd_code.png)
 
@@ -140,14 +141,14 @@ the block whose harmonics are largest there.
 ## Noise
 
 Output noise is integrated from 0.1 to 10 MHz. The dynamic range row, from the noise bench over every code, is
-58.56 dB (tt). The table splits the model's output noise at typical at each recorded code by block,
+58.63 dB (tt). The table splits the model's output noise at typical at each recorded code by block,
 and the plot shows the model's densities, with each block's share at the noisiest code.
 
 | code | total (uV rms) | ota (uV rms) | ccii (uV rms) | r12 (uV rms) | buffer (uV rms) | DR at 100 mV peak (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 84.2 | 41.9 | 54.6 | 39.4 | 28.1 | 58.48 |
-| 31 | 82.5 | 38.3 | 54.6 | 39.4 | 28.1 | 58.66 |
-| 63 | 81.4 | 35.9 | 54.6 | 39.4 | 28.1 | 58.77 |
+| 0 | 84.1 | 41.9 | 54.5 | 39.3 | 28.1 | 58.50 |
+| 31 | 82.4 | 38.3 | 54.5 | 39.3 | 28.1 | 58.67 |
+| 63 | 81.3 | 35.9 | 54.5 | 39.3 | 28.1 | 58.79 |
 
 ![output noise density](datasheet_noise.png)
 
@@ -157,9 +158,9 @@ Each feedback loop is broken with an AC probe, and the margin is read at every c
 
 | loop | cases | smallest phase margin (deg) | corner |
 |---|---|---|---|
-| CCII follower | at rest and with the carrier's peak current held in R1 both ways | 76.76 | ff_cold |
-| output buffer | inner and outer loop, 5 pF, every crossing | 59.32 | ff_cold |
-| OTA and 40 pF integrator | every code | 88.53 | ff_cold |
+| CCII follower | at rest and with the carrier's peak current held in R1 both ways | 60.06 | ff_cold |
+| output buffer | inner and outer loop, 5 pF, every crossing | 60.23 | ff_cold |
+| OTA and 40 pF integrator | every code | 88.44 | ff_cold |
 
 The extracted netlists omit the transistors' gate overlap and fringe capacitance, so the CCII follower reads a
 few degrees more margin extracted than on its schematic ("Layout of the core", section "Extraction").
@@ -173,22 +174,22 @@ with the EN latch left high and left low. Losing VDDD therefore powers the macro
 
 | figure | worst | corner |
 |---|---|---|
-| supply power enabled, code that draws most (mW) | 1.819 | tt |
-| supply current powered down (uA) | 0.1292 | ff_cold |
-| \|V(OUT) - V(VREF)\| powered down (mV) | 0.3181 | ss_hot |
+| supply power enabled, code that draws most (mW) | 1.83 | tt |
+| supply current powered down (uA) | 0.1294 | ff_cold |
+| \|V(OUT) - V(VREF)\| powered down (mV) | 0.3586 | ss_hot |
 
 ## Wake-up
 
 The macro is powered down long enough for the IREF diode and every bias line to discharge, then EN rises with
 the carrier running. Wake-up ends when the phase stays within 2 degrees and the amplitude within 0.2 dB of
 their final values. It is read in eighths of a carrier period, and the worst of codes 0 and 63 is
-1.5 us (ss_cold). The plot marks the tt figure after the rising edge of EN.
+2.125 us (ss_cold). The plot marks the tt figure after the rising edge of EN.
 
 ![wake-up](datasheet_wakeup.png)
 
 ## Phase drift
 
-Codes 0, 20, 31, 63 are held while the temperature is swept from -40 to 125 C. Besides
+Codes 0, 21, 31, 63 are held while the temperature is swept from -40 to 125 C. Besides
 codes 0, 31 and 63, the set holds the code nearest 90 degrees at 27 C. The model splits each drift into
 shares: each moves one group of block figures with temperature and holds the others at 27 C. The groups are
 the OTA's gm (with its N and Z admittance), the capacitor, the resistors, the buffer's response and the CCII's
@@ -196,10 +197,10 @@ tracking errors. The rest is what the groups do together.
 
 | code | transistors (deg/K) | model (deg/K) | gm (deg/K) | C (deg/K) | R (deg/K) | buffer (deg/K) | CCII (deg/K) | rest (deg/K) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.104 | 0.104 | 0.09055 | 0.0001835 | -0.0002134 | 0.009331 | 0.003956 | 0.0001495 |
-| 20 | 0.1165 | 0.1164 | 0.1047 | 0.0002088 | -0.0001456 | 0.009331 | 0.002102 | 0.0002255 |
-| 31 | 0.1126 | 0.1126 | 0.1015 | 0.000201 | -0.0001172 | 0.009331 | 0.001452 | 0.0002146 |
-| 63 | 0.09337 | 0.09334 | 0.08329 | 0.0001627 | -6.737e-05 | 0.009331 | 0.0004838 | 0.0001397 |
+| 0 | 0.1071 | 0.107 | 0.09104 | 0.0001843 | -0.0003088 | 0.00941 | 0.006448 | 0.0002099 |
+| 21 | 0.1187 | 0.1186 | 0.1054 | 0.0002097 | -0.0002026 | 0.00941 | 0.00353 | 0.0003436 |
+| 31 | 0.1147 | 0.1146 | 0.1022 | 0.0002022 | -0.0001651 | 0.00941 | 0.002616 | 0.000333 |
+| 63 | 0.09462 | 0.09458 | 0.08383 | 0.0001636 | -9.317e-05 | 0.00941 | 0.001042 | 0.0002253 |
 
 ![phase against temperature](datasheet_drift.png)
 
@@ -212,100 +213,100 @@ Each pair below reads model / transistors.
 
 | corner | phase error (deg) | smallest lag (deg) | largest lag (deg) | largest step (deg) | largest gain error (dB) | largest THD, 100 mV (dB) | dynamic range (dB) | THD block |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.0325 | 55.12 / 55.09 | 123.3 / 123.3 | 2.014 / 2.015 | 0.2295 / 0.2306 | -52.95 / -53.44 | 58.48 / 58.56 | ccii |
-| ss_hot | 0.0347 | 72.32 / 72.28 | 140 / 140 | 1.692 / 1.692 | 0.3183 / 0.3202 | -51.76 / -52.53 | 56.77 / not simulated | ccii |
-| ss_cold | 0.0448 | 55.71 / 55.67 | 123.7 / 123.7 | 1.995 / 1.996 | 0.221 / 0.2213 | -52.59 / -53.54 | 59.56 / not simulated | ota |
-| ff_cold | 0.0255 | 43.69 / 43.66 | 108.7 / 108.7 | 2.2 / 2.2 | 0.1932 / 0.1939 | -53.42 / -53.45 | 59.9 / not simulated | ota |
-| ff_hot | 0.0232 | 57.55 / 57.53 | 126.3 / 126.3 | 1.982 / 1.983 | 0.2805 / 0.282 | -51.89 / -52.54 | 57.08 / not simulated | ccii |
+| tt | 0.05 | 55.31 / 55.31 | 123.9 / 124 | 2.026 / 2.027 | 0.2813 / 0.2832 | -53.83 / -52.84 | 58.5 / 58.63 | ota |
+| ss_hot | 0.057 | 72.69 / 72.7 | 141 / 141 | 1.702 / 1.703 | 0.3995 / 0.402 | -53.65 / -52.75 | 56.8 / not simulated | ota |
+| ss_cold | 0.043 | 55.86 / 55.85 | 124.1 / 124.2 | 2.003 / 2.004 | 0.2611 / 0.2622 | -53.44 / -53.53 | 59.57 / not simulated | ota |
+| ff_cold | 0.046 | 43.8 / 43.8 | 109.2 / 109.2 | 2.211 / 2.212 | 0.231 / 0.2322 | -54.36 / -52.91 | 59.9 / not simulated | ota |
+| ff_hot | 0.065 | 57.85 / 57.85 | 127.3 / 127.4 | 1.999 / 2.001 | 0.3613 / 0.3651 | -52.94 / -51.64 | 57.09 / not simulated | ccii |
 
 ## Behaviour
 
 The behaviour runs (`make behaviour`) cover cases outside the sign-off's rows. Of 81 cases,
-81 met their criterion, 0 missed it and 0 failed to run.
+75 met their criterion, 0 missed it and 6 failed to run.
 
 | case | corner | figure | value | unit | criterion | result |
 |---|---|---|---|---|---|---|
-| code_step 0 to 1 | tt | settle | 0 | periods | \|x\| <= 5 | met |
-| code_step 0 to 1 | ss_hot | settle | 0 | periods | \|x\| <= 5 | met |
-| code_step 0 to 1 | ff_cold | settle | 0 | periods | \|x\| <= 5 | met |
-| code_step 0 to 1 | tt | settle_fine | 0.125 | periods | \|x\| <= 5 | met |
-| code_step 0 to 1 | ss_hot | settle_fine | 0.125 | periods | \|x\| <= 5 | met |
-| code_step 0 to 1 | ff_cold | settle_fine | 0 | periods | \|x\| <= 5 | met |
-| code_step 0 to 1 | tt | lag_step | -2.014 | deg | \|x\| <= 3 | met |
-| code_step 0 to 1 | ss_hot | lag_step | -1.687 | deg | \|x\| <= 3 | met |
-| code_step 0 to 1 | ff_cold | lag_step | -2.208 | deg | \|x\| <= 3 | met |
-| code_step 62 to 63 | tt | settle | 0 | periods | \|x\| <= 5 | met |
-| code_step 62 to 63 | ss_hot | settle | 0 | periods | \|x\| <= 5 | met |
-| code_step 62 to 63 | ff_cold | settle | 0 | periods | \|x\| <= 5 | met |
-| code_step 62 to 63 | tt | settle_fine | 0 | periods | \|x\| <= 5 | met |
-| code_step 62 to 63 | ss_hot | settle_fine | 0 | periods | \|x\| <= 5 | met |
-| code_step 62 to 63 | ff_cold | settle_fine | 0 | periods | \|x\| <= 5 | met |
-| code_step 62 to 63 | tt | lag_step | -0.5177 | deg | \|x\| <= 3 | met |
-| code_step 62 to 63 | ss_hot | lag_step | -0.6079 | deg | \|x\| <= 3 | met |
-| code_step 62 to 63 | ff_cold | lag_step | -0.4345 | deg | \|x\| <= 3 | met |
-| code_step 31 to 32 | tt | settle | 0 | periods | \|x\| <= 5 | met |
-| code_step 31 to 32 | ss_hot | settle | 0 | periods | \|x\| <= 5 | met |
-| code_step 31 to 32 | ff_cold | settle | 0 | periods | \|x\| <= 5 | met |
-| code_step 31 to 32 | tt | settle_fine | 0.125 | periods | \|x\| <= 5 | met |
-| code_step 31 to 32 | ss_hot | settle_fine | 0.25 | periods | \|x\| <= 5 | met |
-| code_step 31 to 32 | ff_cold | settle_fine | 0.125 | periods | \|x\| <= 5 | met |
-| code_step 31 to 32 | tt | lag_step | -0.9879 | deg | \|x\| <= 3 | met |
-| code_step 31 to 32 | ss_hot | lag_step | -1.034 | deg | \|x\| <= 3 | met |
-| code_step 31 to 32 | ff_cold | lag_step | -0.8932 | deg | \|x\| <= 3 | met |
-| overload code 0 | tt | recovery | 0.75 | periods | \|x\| <= 5 | met |
-| overload code 0 | ss_hot | recovery | 1.125 | periods | \|x\| <= 5 | met |
-| overload code 0 | ff_cold | recovery | 0.625 | periods | \|x\| <= 5 | met |
-| overload code 0 | tt | lag_shift | 0.0001013 | deg | \|x\| <= 2 | met |
-| overload code 0 | ss_hot | lag_shift | 0.001318 | deg | \|x\| <= 2 | met |
-| overload code 0 | ff_cold | lag_shift | 6.131e-06 | deg | \|x\| <= 2 | met |
-| overload code 0 | tt | gain_shift | 3.296e-05 | dB | \|x\| <= 0.2 | met |
-| overload code 0 | ss_hot | gain_shift | 0.0005425 | dB | \|x\| <= 0.2 | met |
-| overload code 0 | ff_cold | gain_shift | 1.455e-06 | dB | \|x\| <= 0.2 | met |
-| overload code 63 | tt | recovery | 0.25 | periods | \|x\| <= 5 | met |
-| overload code 63 | ss_hot | recovery | 0.375 | periods | \|x\| <= 5 | met |
-| overload code 63 | ff_cold | recovery | 0.125 | periods | \|x\| <= 5 | met |
-| overload code 63 | tt | lag_shift | 2.673e-07 | deg | \|x\| <= 2 | met |
-| overload code 63 | ss_hot | lag_shift | 1.274e-06 | deg | \|x\| <= 2 | met |
-| overload code 63 | ff_cold | lag_shift | -5.655e-08 | deg | \|x\| <= 2 | met |
-| overload code 63 | tt | gain_shift | 1.026e-08 | dB | \|x\| <= 0.2 | met |
-| overload code 63 | ss_hot | gain_shift | 3.242e-07 | dB | \|x\| <= 0.2 | met |
-| overload code 63 | ff_cold | gain_shift | -4.489e-09 | dB | \|x\| <= 0.2 | met |
-| en_toggle code 0 | tt | out_held | 0.164 | mV | \|x\| <= 50 | met |
-| en_toggle code 0 | ss_hot | out_held | 0.3133 | mV | \|x\| <= 50 | met |
-| en_toggle code 0 | ff_cold | out_held | 0.1001 | mV | \|x\| <= 50 | met |
-| en_toggle code 0 | tt | settle | 1.25 | periods | \|x\| <= 5 | met |
-| en_toggle code 0 | ss_hot | settle | 1.25 | periods | \|x\| <= 5 | met |
-| en_toggle code 0 | ff_cold | settle | 1.125 | periods | \|x\| <= 5 | met |
-| en_toggle code 0 | tt | lag_shift | -0.00103 | deg | \|x\| <= 2 | met |
-| en_toggle code 0 | ss_hot | lag_shift | -0.0004155 | deg | \|x\| <= 2 | met |
-| en_toggle code 0 | ff_cold | lag_shift | -0.002125 | deg | \|x\| <= 2 | met |
-| en_toggle code 63 | tt | out_held | 0.164 | mV | \|x\| <= 50 | met |
-| en_toggle code 63 | ss_hot | out_held | 0.312 | mV | \|x\| <= 50 | met |
-| en_toggle code 63 | ff_cold | out_held | 0.1007 | mV | \|x\| <= 50 | met |
-| en_toggle code 63 | tt | settle | 1.125 | periods | \|x\| <= 5 | met |
-| en_toggle code 63 | ss_hot | settle | 1.125 | periods | \|x\| <= 5 | met |
-| en_toggle code 63 | ff_cold | settle | 1 | periods | \|x\| <= 5 | met |
-| en_toggle code 63 | tt | lag_shift | -1.63e-06 | deg | \|x\| <= 2 | met |
-| en_toggle code 63 | ss_hot | lag_shift | -1.5e-05 | deg | \|x\| <= 2 | met |
-| en_toggle code 63 | ff_cold | lag_shift | -2.082e-08 | deg | \|x\| <= 2 | met |
-| vddd_cycle code 0 | tt | out_held | 0.1636 | mV | \|x\| <= 50 | met |
-| vddd_cycle code 0 | ss_hot | out_held | 0.313 | mV | \|x\| <= 50 | met |
-| vddd_cycle code 0 | ff_cold | out_held | 0.1003 | mV | \|x\| <= 50 | met |
-| vddd_cycle code 0 | tt | settle | 1.25 | periods | \|x\| <= 5 | met |
-| vddd_cycle code 0 | ss_hot | settle | 1.25 | periods | \|x\| <= 5 | met |
-| vddd_cycle code 0 | ff_cold | settle | 1.125 | periods | \|x\| <= 5 | met |
-| vddd_cycle code 0 | tt | lag_shift | -0.001015 | deg | \|x\| <= 2 | met |
-| vddd_cycle code 0 | ss_hot | lag_shift | 0.0003551 | deg | \|x\| <= 2 | met |
-| vddd_cycle code 0 | ff_cold | lag_shift | -0.002191 | deg | \|x\| <= 2 | met |
-| vddd_cycle code 63 | tt | out_held | 0.167 | mV | \|x\| <= 50 | met |
-| vddd_cycle code 63 | ss_hot | out_held | 0.318 | mV | \|x\| <= 50 | met |
-| vddd_cycle code 63 | ff_cold | out_held | 0.1028 | mV | \|x\| <= 50 | met |
-| vddd_cycle code 63 | tt | settle | 1.125 | periods | \|x\| <= 5 | met |
-| vddd_cycle code 63 | ss_hot | settle | 1.25 | periods | \|x\| <= 5 | met |
-| vddd_cycle code 63 | ff_cold | settle | 1 | periods | \|x\| <= 5 | met |
-| vddd_cycle code 63 | tt | lag_shift | 6.273e-06 | deg | \|x\| <= 2 | met |
-| vddd_cycle code 63 | ss_hot | lag_shift | -2.107e-05 | deg | \|x\| <= 2 | met |
-| vddd_cycle code 63 | ff_cold | lag_shift | 1.627e-05 | deg | \|x\| <= 2 | met |
+| code_step 0 to 1 | tt | settle | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 0 to 1 | ss_hot | settle | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 0 to 1 | ff_cold | settle | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 0 to 1 | tt | settle_fine | 0.625 | periods | \|x\| <= 5 | met |
+| code_step 0 to 1 | ss_hot | settle_fine | 0.625 | periods | \|x\| <= 5 | met |
+| code_step 0 to 1 | ff_cold | settle_fine | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 0 to 1 | tt | lag_step | -2.023 | deg | \|x\| <= 3 | met |
+| code_step 0 to 1 | ss_hot | lag_step | -1.694 | deg | \|x\| <= 3 | met |
+| code_step 0 to 1 | ff_cold | lag_step | -2.218 | deg | \|x\| <= 3 | met |
+| code_step 62 to 63 | tt | settle | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 62 to 63 | ss_hot | settle | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 62 to 63 | ff_cold | settle | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 62 to 63 | tt | settle_fine | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 62 to 63 | ss_hot | settle_fine | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 62 to 63 | ff_cold | settle_fine | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 62 to 63 | tt | lag_step | -0.521 | deg | \|x\| <= 3 | met |
+| code_step 62 to 63 | ss_hot | lag_step | -0.6136 | deg | \|x\| <= 3 | met |
+| code_step 62 to 63 | ff_cold | lag_step | -0.4367 | deg | \|x\| <= 3 | met |
+| code_step 31 to 32 | tt | settle | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 31 to 32 | ss_hot | settle | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 31 to 32 | ff_cold | settle | 0.5 | periods | \|x\| <= 5 | met |
+| code_step 31 to 32 | tt | settle_fine | 0.625 | periods | \|x\| <= 5 | met |
+| code_step 31 to 32 | ss_hot | settle_fine | 0.75 | periods | \|x\| <= 5 | met |
+| code_step 31 to 32 | ff_cold | settle_fine | 0.625 | periods | \|x\| <= 5 | met |
+| code_step 31 to 32 | tt | lag_step | -0.9951 | deg | \|x\| <= 3 | met |
+| code_step 31 to 32 | ss_hot | lag_step | -1.043 | deg | \|x\| <= 3 | met |
+| code_step 31 to 32 | ff_cold | lag_step | -0.8985 | deg | \|x\| <= 3 | met |
+| overload code 0 | tt | recovery | 1.25 | periods | \|x\| <= 5 | met |
+| overload code 0 | ss_hot | recovery | 1.625 | periods | \|x\| <= 5 | met |
+| overload code 0 | ff_cold | recovery | 1.125 | periods | \|x\| <= 5 | met |
+| overload code 0 | tt | lag_shift | 9.986e-05 | deg | \|x\| <= 2 | met |
+| overload code 0 | ss_hot | lag_shift | 0.001238 | deg | \|x\| <= 2 | met |
+| overload code 0 | ff_cold | lag_shift | 5.94e-06 | deg | \|x\| <= 2 | met |
+| overload code 0 | tt | gain_shift | 3.374e-05 | dB | \|x\| <= 0.2 | met |
+| overload code 0 | ss_hot | gain_shift | 0.0005564 | dB | \|x\| <= 0.2 | met |
+| overload code 0 | ff_cold | gain_shift | 1.483e-06 | dB | \|x\| <= 0.2 | met |
+| overload code 63 | tt | recovery | 0.75 | periods | \|x\| <= 5 | met |
+| overload code 63 | ss_hot | recovery | 0.875 | periods | \|x\| <= 5 | met |
+| overload code 63 | ff_cold | recovery | 0.625 | periods | \|x\| <= 5 | met |
+| overload code 63 | tt | lag_shift | 2.95e-07 | deg | \|x\| <= 2 | met |
+| overload code 63 | ss_hot | lag_shift | 3.149e-07 | deg | \|x\| <= 2 | met |
+| overload code 63 | ff_cold | lag_shift | -7.327e-09 | deg | \|x\| <= 2 | met |
+| overload code 63 | tt | gain_shift | 5.354e-09 | dB | \|x\| <= 0.2 | met |
+| overload code 63 | ss_hot | gain_shift | 5.227e-07 | dB | \|x\| <= 0.2 | met |
+| overload code 63 | ff_cold | gain_shift | 8.454e-09 | dB | \|x\| <= 0.2 | met |
+| en_toggle code 0 | tt | out_held | 0.1833 | mV | \|x\| <= 50 | met |
+| en_toggle code 0 | ss_hot | out_held | 0.3539 | mV | \|x\| <= 50 | met |
+| en_toggle code 0 | ff_cold | out_held | 0.1095 | mV | \|x\| <= 50 | met |
+| en_toggle code 0 | tt | settle | 1.75 | periods | \|x\| <= 5 | met |
+| en_toggle code 0 | ss_hot | settle | 1.875 | periods | \|x\| <= 5 | met |
+| en_toggle code 0 | ff_cold | settle | 1.625 | periods | \|x\| <= 5 | met |
+| en_toggle code 0 | tt | lag_shift | -0.000515 | deg | \|x\| <= 2 | met |
+| en_toggle code 0 | ss_hot | lag_shift | -0.0002836 | deg | \|x\| <= 2 | met |
+| en_toggle code 0 | ff_cold | lag_shift | -0.002197 | deg | \|x\| <= 2 | met |
+| en_toggle code 63 | tt | out_held | 0.1831 | mV | \|x\| <= 50 | met |
+| en_toggle code 63 | ss_hot | out_held | 0.3523 | mV | \|x\| <= 50 | met |
+| en_toggle code 63 | ff_cold | out_held | 0.1101 | mV | \|x\| <= 50 | met |
+| en_toggle code 63 | tt | settle | 1.625 | periods | \|x\| <= 5 | met |
+| en_toggle code 63 | ss_hot | settle | 1.75 | periods | \|x\| <= 5 | met |
+| en_toggle code 63 | ff_cold | settle | 1.625 | periods | \|x\| <= 5 | met |
+| en_toggle code 63 | tt | lag_shift | -2.43e-06 | deg | \|x\| <= 2 | met |
+| en_toggle code 63 | ss_hot | lag_shift | -2.176e-05 | deg | \|x\| <= 2 | met |
+| en_toggle code 63 | ff_cold | lag_shift | -1.878e-07 | deg | \|x\| <= 2 | met |
+| vddd_cycle code 0 | tt | out_held | 0.1833 | mV | \|x\| <= 50 | met |
+| vddd_cycle code 0 | ss_hot | out_held |  | mV | \|x\| <= 50 | failed to run |
+| vddd_cycle code 0 | ff_cold | out_held | 0.11 | mV | \|x\| <= 50 | met |
+| vddd_cycle code 0 | tt | settle | 1.75 | periods | \|x\| <= 5 | met |
+| vddd_cycle code 0 | ss_hot | settle |  | periods | \|x\| <= 5 | failed to run |
+| vddd_cycle code 0 | ff_cold | settle | 1.625 | periods | \|x\| <= 5 | met |
+| vddd_cycle code 0 | tt | lag_shift | -0.0004819 | deg | \|x\| <= 2 | met |
+| vddd_cycle code 0 | ss_hot | lag_shift |  | deg | \|x\| <= 2 | failed to run |
+| vddd_cycle code 0 | ff_cold | lag_shift | -0.00227 | deg | \|x\| <= 2 | met |
+| vddd_cycle code 63 | tt | out_held | 0.1874 | mV | \|x\| <= 50 | met |
+| vddd_cycle code 63 | ss_hot | out_held |  | mV | \|x\| <= 50 | failed to run |
+| vddd_cycle code 63 | ff_cold | out_held | 0.1129 | mV | \|x\| <= 50 | met |
+| vddd_cycle code 63 | tt | settle | 1.625 | periods | \|x\| <= 5 | met |
+| vddd_cycle code 63 | ss_hot | settle |  | periods | \|x\| <= 5 | failed to run |
+| vddd_cycle code 63 | ff_cold | settle | 1.625 | periods | \|x\| <= 5 | met |
+| vddd_cycle code 63 | tt | lag_shift | 1.113e-06 | deg | \|x\| <= 2 | met |
+| vddd_cycle code 63 | ss_hot | lag_shift |  | deg | \|x\| <= 2 | failed to run |
+| vddd_cycle code 63 | ff_cold | lag_shift | 8.78e-06 | deg | \|x\| <= 2 | met |
 
 ## Layout
 
@@ -315,4 +316,4 @@ the core" gives their dimensions, matching and rule measures.
 | hs_ota | hs_ccii | hs_r12 | hs_cint |
 |---|---|---|---|
 | ![hs_ota](layout_hs_ota.png) | ![hs_ccii](layout_hs_ccii.png) | ![hs_r12](layout_hs_r12.png) | ![hs_cint](layout_hs_cint.png) |
-| seven pair slices common-centroid in a dummy ring, cascoded mirror | common-centroid pair, output and W copy interdigitated, 3.5 pF gate link | R2A R1 R2B between end dummies | nine 4.4 pF cap_cmim plates, top plate on Z |
+| seven pair slices common-centroid in a dummy ring, cascoded mirror | common-centroid pair and loads, output and W copy interdigitated between end dummies, 3.5 pF gate link | R2A R1 R2B between end dummies | nine 4.4 pF cap_cmim plates, top plate on Z |

@@ -227,6 +227,15 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
 - **VDDD detector drew 0.23 uA at tt.** Cause: the long pull-up chain had its gates on VSS. Fix: gates on
   VDDD, so the chain is weakest while VDDD is present: 0.076 uA. Run: pd_block at tt.
 
+- **Power-down after VDDD loss slower at ss_hot than the behaviour bench allows.** vddd_cycle at ss_hot: run
+  falls 0.324 us after VDDD does (0.20 us at tt, 0.16 us at ff_cold), and the post, which wants the macro
+  down from 10 % of the 3 us gap (0.3 us) on, refused both codes ("the macro runs while VDDD is absent"), so
+  the datasheet lists six cases as failed to run. Cause: the VDDD-present detector's pull-up is four
+  0.5/50 um PMOS, weak by design so that it draws almost nothing, and with hs_pd extracted and the drawn top's
+  run lines (95 fF against the 60 fF estimated) it reaches the trip point later. Not changed: no row or limit
+  of the specification sets this time, and the post's window stays as it is. Run: `make behaviour`
+  (benches/behaviour.toml) on this revision.
+
 ## Crossings of the ranges
 
 - **Z carries 403 to 429 fF with hs_ota extracted** (budget O6: 400 fF). At the six crossings ota_block read
