@@ -5,6 +5,7 @@ import numpy as np
 
 from layout import kit
 from layout.draw import drawer
+from layout.kit import net_name, square
 
 # The capacitor takes the lower left corner. The VDCC stands in a column on its right, hs_r12 under
 # the CCII's X and W, the OTA mirrored on top so that its tails face up into hs_dac, which overhangs
@@ -40,10 +41,6 @@ USES.update({f"CODE{bit}": ("INPUT", "SIGNAL") for bit in range(6)})
 SPACING = {"Metal1": 0.22, "Metal2": 0.25, "Metal3": 0.25, "Metal4": 0.25, "Metal5": 0.25,
            "TopMetal1": 1.7}
 NUMBERS = {kit.LAYERS[metal][0]: metal for metal in SPACING}
-
-
-def square(x, y, half=WIRE / 2):
-    return (x - half, y - half, x + half, y + half)
 
 
 def moved(box, origin, rotation, mirror):
@@ -213,12 +210,6 @@ class Wiring:
 def near(a, b, space):
     """Whether boxes a and b come closer than `space`."""
     return a[0] - space < b[2] and b[0] - space < a[2] and a[1] - space < b[3] and b[1] - space < a[3]
-
-
-def net_name(cell, text, metal, box):
-    """Net name on the metal's text purpose: names the net for extraction, unlike a port."""
-    number, _ = kit.LAYERS[metal]
-    cell.add(gdstk.Label(text, kit.centre(box), layer=number, texttype=25))
 
 
 # FLOORPLAN

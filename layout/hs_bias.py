@@ -1,6 +1,7 @@
 import gdstk
 
 from layout import kit
+from layout.kit import horizontal, square, vertical
 
 # MIRROR ARRAY
 # Three rows, each one 8-finger nmosHV of 4.25/4 um fingers with a dummy finger at both ends. The two
@@ -23,20 +24,6 @@ TRACKS = [0.0, 0.8, -0.8]  # drain tracks on Metal3, from the row centre
 COLUMNS = {"NB": 11.1, "IBC": 15.48, "IBB": 19.86}  # Metal2 risers, over gate centres
 
 WIRE = 0.3
-
-
-def square(x, y, half=WIRE / 2):
-    return (x - half, y - half, x + half, y + half)
-
-
-def vertical(cell, metal, x, y0, y1):
-    return kit.rect(cell, metal, x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2,
-                    max(y0, y1) + WIRE / 2)
-
-
-def horizontal(cell, metal, y, x0, x1):
-    return kit.rect(cell, metal, min(x0, x1) - WIRE / 2, y - WIRE / 2, max(x0, x1) + WIRE / 2,
-                    y + WIRE / 2)
 
 
 def gate_contact(cell, gate, y0, y1):
@@ -78,12 +65,7 @@ def mirror_array(cell):
         gates = placed["G"]
 
         # sources and end dummies to the tie
-        if mirrored:
-            tie = min((m for m in tie_metal if m[1] > y0), key=lambda m: m[1])
-            edge, tie_edge = y0 + FINGER_W, tie[1]
-        else:
-            tie = max((m for m in tie_metal if m[3] < y0), key=lambda m: m[3])
-            edge, tie_edge = y0, tie[3]
+        edge, tie_edge = kit.row_to_tie(tie_metal, y0, FINGER_W, mirrored)
         low, high = sorted((edge, tie_edge))
         for index in sources:
             kit.rect(cell, "Metal1", strips[index][0], low, strips[index][2], high)

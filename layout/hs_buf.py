@@ -3,6 +3,8 @@ from collections import defaultdict
 import gdstk
 
 from layout import kit
+from layout.kit import centre_x, gate_contact, net_name as name, square
+from layout.rows import Mos, activ_width as width, join, to_rail
 
 # The capacitors stand below the VSS rail, their bottom plates tied to it, and the transistors above it:
 # the NMOS row on the rail, channel A, the PMOS wells, channel B and the VDD row under the VDD rail.
@@ -22,24 +24,6 @@ SPACE = 0.21  # Metal2 to Metal4 space
 # second row is the complement of the first, so both centroids sit at the array centre. The fingers are
 # 7.5 um, half the schematic's, in 40 fingers a row.
 ROW_PLAN = "ABBA" * 5
-
-
-def square(x, y, half=0.15):
-    return (x - half, y - half, x + half, y + half)
-
-
-def name(cell, text, metal, box):
-    """Net name on the metal's text purpose: names the net for extraction, unlike a port."""
-    number, _ = kit.LAYERS[metal]
-    cell.add(gdstk.Label(text, kit.centre(box), layer=number, texttype=25))
-
-
-def width(kind, w, l, ng):
-    return kit.mos(kind, w, l, ng).terminals["activ"][0][2]
-
-
-def centre_x(box):
-    return (box[0] + box[2]) / 2
 
 
 class Wires:
@@ -82,76 +66,6 @@ class Wires:
                         faults.append(f"{metal}: {net_a} {a} against {net_b} {b}")
         if faults:
             raise ValueError("wiring shorts:\n" + "\n".join(faults[:40]))
-
-
-class Mos:
-    """A placed sg13_hv device with its strips left to right and its gate bar, if any."""
-
-    def __init__(self, cell, kind, w, l, ng, x, y, gate="bottom", top=None):
-        device = kit.mos(kind, w, l, ng)
-        height = device.terminals["activ"][0][3]
-        if top is not None:
-            y = top - height
-        self.cell = cell
-        self.kind = kind
-        self.placed = device.place(cell, (x, y))
-        self.strips = sorted(self.placed["S"] + self.placed["D"])
-        self.sources = self.strips[0::2]
-        self.drains = self.strips[1::2]
-        self.fingers = self.placed["G"]
-        self.activ = self.placed["activ"][0]
-        self.side = gate
-        self.bar = kit.gate_strap(cell, self.placed, side=gate) if gate else None
-
-    def band(self):
-        """Height of the gate bar's Metal1 as drawn for several contacts. A lone contact's pad is
-        grown to the minimum area and comes nearer the Activ, so joins keep to this band."""
-        if self.side == "bottom":
-            return self.activ[1] - 0.44, self.activ[1] - 0.18
-        return self.activ[3] + 0.18, self.activ[3] + 0.44
-
-    def bar_y(self):
-        return self.activ[1] - 0.35 if self.side == "bottom" else self.activ[3] + 0.35
-
-    def extend_bar(self, x):
-        """Run the gate bar on Metal1 out to x, as deep as a via pad on it; returns the bar's
-        centre height there."""
-        low, high = self.band()
-        low, high = (low - 0.06, high) if self.side == "bottom" else (low, high + 0.06)
-        kit.rect(self.cell, "Metal1", min(x - 0.15, self.bar[0]), low, max(x + 0.15, self.bar[2]),
-                 high)
-        return self.bar_y()
-
-    def diode(self):
-        """Drains onto the gate bar."""
-        low, high = self.band()
-        for strip in self.drains:
-            if self.side == "bottom":
-                kit.rect(self.cell, "Metal1", strip[0], low, strip[2], strip[1] + 0.01)
-            else:
-                kit.rect(self.cell, "Metal1", strip[0], strip[3] - 0.01, strip[2], high)
-            kit.rect(self.cell, "Metal1", min(self.bar[0], strip[0]), low,
-                     max(self.bar[2], strip[2]), high)
-
-
-def join(cell, devices):
-    """One Metal1 bar across the gate bars of devices in a row."""
-    low, high = devices[0].band()
-    return kit.rect(cell, "Metal1", min(d.bar[0] for d in devices), low,
-                    max(d.bar[2] for d in devices), high)
-
-
-def to_rail(cell, strips, rail):
-    """Metal1 strips run on to a rail's Metal1 box."""
-    for strip in strips:
-        kit.rect(cell, "Metal1", strip[0], min(strip[1], rail[3] - 0.1), strip[2],
-                 max(strip[3], rail[1] + 0.1))
-
-
-def gate_contact(cell, gate, above):
-    x0, y0, x1, y1 = gate
-    box = (x0, y1, x1, y1 + 0.30) if above else (x0, y0 - 0.30, x1, y0)
-    return kit.contact(cell, box, base="GatPoly")
 
 
 class Channel:

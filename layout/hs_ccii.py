@@ -1,6 +1,8 @@
 import gdstk
 
 from layout import kit
+from layout.kit import centre_x, gate_contact, net_name as name, square
+from layout.rows import Mos, activ_width as width, join, to_rail
 
 # Metal1 carries the devices, their gate bars and the rails, Metal2 runs vertically from a strip or
 # a gate bar to a Metal3 level, Metal3 runs horizontally and Metal4 joins levels vertically. Where
@@ -34,114 +36,12 @@ ROW_PLAN = "ABBA" * 4 + "AB"
 MIRROR_PLAN = "BAABBAAB"
 
 
-def square(x, y, half=0.15):
-    return (x - half, y - half, x + half, y + half)
-
-
-def name(cell, text, metal, box):
-    """Net name on the metal's text purpose: names the net for extraction, unlike a port."""
-    number, _ = kit.LAYERS[metal]
-    cell.add(gdstk.Label(text, kit.centre(box), layer=number, texttype=25))
-
-
 def wire(cell, metal, x0, y0, x1, y1):
-    half = WIRE / 2
-    return kit.rect(cell, metal, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half,
-                    max(y0, y1) + half)
+    return kit.wire(cell, metal, x0, y0, x1, y1, WIRE)
 
 
 def stack(cell, x, y, bottom="Metal1", top="Metal4"):
     return kit.via(cell, bottom, top, square(x, y))
-
-
-def width(kind, w, l, ng):
-    return kit.mos(kind, w, l, ng).terminals["activ"][0][2]
-
-
-def centre_x(box):
-    return (box[0] + box[2]) / 2
-
-
-class Mos:
-    """A placed sg13_hv device with its strips left to right and its gate bar, if any."""
-
-    def __init__(self, cell, kind, w, l, ng, x, y, gate="bottom", top=None, dummies=False):
-        total = ng + 2 if dummies else ng
-        device = kit.mos(kind, w / ng * total, l, total)
-        height = device.terminals["activ"][0][3]
-        if top is not None:
-            y = top - height
-        self.cell = cell
-        self.placed = device.place(cell, (x, y))
-        self.strips = sorted(self.placed["S"] + self.placed["D"])
-        self.sources = self.strips[0::2]
-        self.drains = self.strips[1::2]
-        self.fingers = self.placed["G"]
-        self.activ = self.placed["activ"][0]
-        self.side = gate
-        self.dummies = []
-        if dummies:
-            # The end fingers are dummies on the rail, so the rail takes both strips of each and
-            # every other strip between them.
-            self.sources = [self.strips[0]] + self.strips[1::2] + [self.strips[-1]]
-            self.drains = self.strips[2:-1:2]
-            inner = {"G": self.fingers[1:-1], "activ": [self.activ]}
-            self.bar = kit.gate_strap(cell, inner, side=gate)
-            self.dummies = [gate_contact(cell, finger, above=gate == "bottom")
-                            for finger in (self.fingers[0], self.fingers[-1])]
-        else:
-            self.bar = kit.gate_strap(cell, self.placed, side=gate) if gate else None
-
-    def tie_dummies(self, rail):
-        """Each dummy's gate pad and both its strips onto the rail's Metal1."""
-        for pad, pair in zip(self.dummies, (self.strips[:2], self.strips[-2:])):
-            if rail[1] < self.activ[1]:
-                kit.rect(self.cell, "Metal1", pair[0][0], rail[3] - 0.1, pair[1][2], pad[3])
-            else:
-                kit.rect(self.cell, "Metal1", pair[0][0], pad[1], pair[1][2], rail[1] + 0.1)
-
-    def band(self):
-        """Height of the gate bar's Metal1 as drawn for several contacts. A lone contact's pad is
-        grown to the minimum area and comes nearer the Activ, so joins keep to this band."""
-        if self.side == "bottom":
-            return self.activ[1] - 0.44, self.activ[1] - 0.18
-        return self.activ[3] + 0.18, self.activ[3] + 0.44
-
-    def extend_bar(self, x):
-        """Run the gate bar on Metal1 out to x, as deep as a via pad on it; returns the bar's
-        centre height there."""
-        low, high = self.band()
-        low, high = (low - 0.06, high) if self.side == "bottom" else (low, high + 0.06)
-        kit.rect(self.cell, "Metal1", min(x - 0.15, self.bar[0]), low, max(x + 0.15, self.bar[2]),
-                 high)
-        return self.activ[1] - 0.35 if self.side == "bottom" else self.activ[3] + 0.35
-
-    def gate_point(self, x=None):
-        """A Via1 on the gate bar at x (a finger centre by default), its pad kept 0.2 um off the
-        Activ. Returns the via centre."""
-        if x is None:
-            x = centre_x(self.fingers[0])
-        y = self.extend_bar(x)
-        kit.via(self.cell, "Metal1", "Metal2", square(x, y))
-        return x, y
-
-    def diode(self):
-        """Drains onto the gate bar."""
-        low, high = self.band()
-        for strip in self.drains:
-            if self.side == "bottom":
-                kit.rect(self.cell, "Metal1", strip[0], low, strip[2], strip[1] + 0.01)
-            else:
-                kit.rect(self.cell, "Metal1", strip[0], strip[3] - 0.01, strip[2], high)
-            kit.rect(self.cell, "Metal1", min(self.bar[0], strip[0]), low,
-                     max(self.bar[2], strip[2]), high)
-
-
-def join(cell, devices):
-    """One Metal1 bar across the gate bars of devices in a row."""
-    low, high = devices[0].band()
-    return kit.rect(cell, "Metal1", min(d.bar[0] for d in devices), low,
-                    max(d.bar[2] for d in devices), high)
 
 
 def drop(cell, strip, y):
@@ -159,13 +59,6 @@ def gate_drop(cell, point, y):
     x, start = point
     wire(cell, "Metal2", x, start, x, y)
     return x
-
-
-def to_rail(cell, strips, rail):
-    """Metal1 strips run on to a rail's Metal1 box."""
-    for strip in strips:
-        kit.rect(cell, "Metal1", strip[0], min(strip[1], rail[3] - 0.1), strip[2],
-                 max(strip[3], rail[1] + 0.1))
 
 
 def level(cell, y, stubs, taps=()):
@@ -189,12 +82,6 @@ def riser(cell, x, y0, y1, vias=()):
     wire(cell, "Metal4", x, y0, x, y1)
     for y in vias:
         kit.via(cell, "Metal3", "Metal4", square(x, y))
-
-
-def gate_contact(cell, gate, above):
-    x0, y0, x1, y1 = gate
-    box = (x0, y1, x1, y1 + 0.30) if above else (x0, y0 - 0.30, x1, y0)
-    return kit.contact(cell, box, base="GatPoly")
 
 
 # ERROR AMPLIFIER

@@ -1,6 +1,7 @@
 import gdstk
 
 from layout import kit
+from layout.kit import horizontal, net_name, square, vertical
 
 # UNIT ARRAY
 # Nine rows, each one 12-finger nmosHV of 5/4 um units with a dummy finger at both ends. The two
@@ -52,26 +53,6 @@ PORT_PITCH = 0.7
 LEVEL_PITCH = 0.7
 
 WIRE = 0.3
-
-
-def square(x, y, half=WIRE / 2):
-    return (x - half, y - half, x + half, y + half)
-
-
-def vertical(cell, metal, x, y0, y1):
-    return kit.rect(cell, metal, x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2,
-                    max(y0, y1) + WIRE / 2)
-
-
-def horizontal(cell, metal, y, x0, x1):
-    return kit.rect(cell, metal, min(x0, x1) - WIRE / 2, y - WIRE / 2, max(x0, x1) + WIRE / 2,
-                    y + WIRE / 2)
-
-
-def net_name(cell, text, metal, xy):
-    """Net name on the metal's text purpose, which names the net without making it a port."""
-    number, _ = kit.LAYERS[metal]
-    cell.add(gdstk.Label(text, xy, layer=number, texttype=25))
 
 
 def gate_contact(cell, gate, y0, y1):
@@ -138,12 +119,7 @@ def unit_array(cell):
         nb_x = kit.centre(gates[-1])[0]  # over the right end dummy
 
         # sources and dummies to the tie
-        if mirrored:
-            tie = min((m for m in tie_metal if m[1] > y0), key=lambda m: m[1])
-            edge, tie_edge = y0 + UNIT_W, tie[1]
-        else:
-            tie = max((m for m in tie_metal if m[3] < y0), key=lambda m: m[3])
-            edge, tie_edge = y0, tie[3]
+        edge, tie_edge = kit.row_to_tie(tie_metal, y0, UNIT_W, mirrored)
         low, high = sorted((edge, tie_edge))
         for index in sources:
             kit.rect(cell, "Metal1", strips[index][0], low, strips[index][2], high)

@@ -1,6 +1,7 @@
 import gdstk
 
 from layout import kit
+from layout.kit import net_name, square, wire
 
 # Three rails run the full width, so shifters placed side by side at the pitch WIDTH share them:
 # VDDD at the bottom in the input PMOS's own well, VSS across the middle with NMOS on both sides,
@@ -28,22 +29,6 @@ RIGHT_TRACK = 16.7  # Metal3, right to XP1's gate
 
 def mirror(x):
     return WIDTH - x
-
-
-def square(x, y, half=WIRE / 2):
-    return (x - half, y - half, x + half, y + half)
-
-
-def wire(cell, metal, x0, y0, x1, y1):
-    half = WIRE / 2
-    return kit.rect(cell, metal, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half,
-                    max(y0, y1) + half)
-
-
-def net_name(cell, text, metal, xy):
-    """Net name on the metal's text purpose, which names the net without making it a port."""
-    number, _ = kit.LAYERS[metal]
-    cell.add(gdstk.Label(text, xy, layer=number, texttype=25))
 
 
 def activ_width(kind, w, l, ng):

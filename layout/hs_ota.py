@@ -1,6 +1,7 @@
 import gdstk
 
 from layout import kit
+from layout.kit import gate_contact, horizontal, net_name, square, vertical
 
 # PAIR ARRAY
 # Each row is one 16-finger nmosHV: eight units, each a P finger and an N finger on either side of
@@ -36,36 +37,8 @@ WELL_ENCLOSURE = 0.62
 WIRE = 0.3
 
 
-def square(x, y, half=WIRE / 2):
-    return (x - half, y - half, x + half, y + half)
-
-
-def net_name(cell, text, metal, xy):
-    """Net name on the metal's text purpose, which names the net without making it a port."""
-    number, _ = kit.LAYERS[metal]
-    cell.add(gdstk.Label(text, xy, layer=number, texttype=25))
-
-
 def columns(placed):
     return sorted(placed["S"] + placed["D"])
-
-
-def vertical(cell, metal, x, y0, y1):
-    return kit.rect(cell, metal, x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2,
-                    max(y0, y1) + WIRE / 2)
-
-
-def horizontal(cell, metal, y, x0, x1):
-    return kit.rect(cell, metal, min(x0, x1) - WIRE / 2, y - WIRE / 2, max(x0, x1) + WIRE / 2,
-                    y + WIRE / 2)
-
-
-def gate_contact(cell, gate, above):
-    """Poly contact of one finger just outside the Activ. Its Metal1 lands 0.2 um off the
-    source and drain strips."""
-    x0, y0, x1, y1 = gate
-    box = (x0, y1, x1, y1 + 0.30) if above else (x0, y0 - 0.30, x1, y0)
-    return kit.contact(cell, box, base="GatPoly")
 
 
 def tie_off(cell, placed, bar_top):

@@ -1,7 +1,8 @@
 import gdstk
 
 from layout import kit
-from layout.hs_ls import ENCLOSURE, RAILS, TIE, WIRE, Mos, net_name, rail, square, wire
+from layout.hs_ls import ENCLOSURE, RAILS, TIE, WIRE, Mos, rail
+from layout.kit import gate_contact, net_name, square, wire
 
 # The cell stands in the shifters' row on their VDDD, VSS and VDD rails. The detector's pull-up
 # chain lies under the VSS rail in a VDD well of its own, the logic runs left to right between VSS
@@ -79,13 +80,6 @@ def outputs(cell, x_out, y, sources, drains, rail):
         kit.via(cell, "Metal1", "Metal2", square(kit.centre(strip)[0], y))
     first = kit.centre(drains[0])[0]
     kit.rect(cell, "Metal2", first - PAD / 2, y - PAD / 2, x_out + WIRE / 2, y + PAD / 2)
-
-
-def gate_contact(cell, gate, above):
-    """Poly contact on one finger just outside the Activ; returns its Metal1 pad."""
-    x0, y0, x1, y1 = gate
-    box = (x0, y1, x1, y1 + 0.30) if above else (x0, y0 - 0.30, x1, y0)
-    return kit.contact(cell, box, base="GatPoly")
 
 
 def nand(cell, x_in):

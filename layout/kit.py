@@ -207,6 +207,55 @@ def contact(cell, box, base="Activ"):
 
 
 # TIES
+# WIRES AND LABELS
+
+def square(x, y, half=0.15):
+    """A via-sized square about a point."""
+    return (x - half, y - half, x + half, y + half)
+
+
+def centre_x(box):
+    return (box[0] + box[2]) / 2
+
+
+def wire(cell, metal, x0, y0, x1, y1, width=0.3):
+    """A straight wire between two points, its ends covered."""
+    half = width / 2
+    return rect(cell, metal, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def vertical(cell, metal, x, y0, y1, width=0.3):
+    return wire(cell, metal, x, y0, x, y1, width)
+
+
+def horizontal(cell, metal, y, x0, x1, width=0.3):
+    return wire(cell, metal, x0, y, x1, y, width)
+
+
+def net_name(cell, text, metal, where):
+    """Net name on the metal's text purpose, at a point or a box's centre: it names the net for the
+    extraction without making it a port."""
+    number, _ = LAYERS[metal]
+    cell.add(gdstk.Label(text, centre(where) if len(where) == 4 else tuple(where), layer=number, texttype=25))
+
+
+def gate_contact(cell, gate, above):
+    """Poly contact on one finger just outside the Activ; returns its Metal1 pad."""
+    x0, y0, x1, y1 = gate
+    box = (x0, y1, x1, y1 + 0.30) if above else (x0, y0 - 0.30, x1, y0)
+    return contact(cell, box, base="GatPoly")
+
+
+def row_to_tie(tie_metal, y0, height, mirrored):
+    """The edge of a row of height HEIGHT at y0 that faces its tie, and the facing edge of that tie's
+    Metal1 (the nearest of TIE_METAL above a mirrored row, below a plain one)."""
+    if mirrored:
+        tie = min((m for m in tie_metal if m[1] > y0), key=lambda m: m[1])
+        return y0 + height, tie[1]
+    tie = max((m for m in tie_metal if m[3] < y0), key=lambda m: m[3])
+    return y0, tie[3]
+
+
 def ptap(cell, x0, y0, x1, y1, cuts=None):
     """Substrate tie: p+ Activ with contacts and Metal1 over (x0, y0, x1, y1), outside any NWell;
     contacts only inside `cuts` (a box) where given. The Substrate marker (40/0) is what makes
