@@ -334,3 +334,20 @@ fringe twice, the safe side. The CCII's follower margin at the sinking peak on t
 about 2.5 degrees below the schematic's (60.1 against 62.6 degrees at ff_cold, 60.7 against 63.4 at ss_cold),
 mostly from the pair's wiring. The cells' own configurations, which simulate Magic's netlists as they are, read
 2 to 5 degrees above the schematic on the CCII's own bench (73.3 against 68.1 at ff_cold).
+
+The loop margins moved as follows with the gate charge (R18) and with the probes' break point (R20), read on
+the loop bench at tt and ff_cold (worst loop margin, degrees). The first three columns are the earlier
+revision, with only the core drawn and the earlier hs_ccii and hs_buf; the last is this revision, with every
+leaf drawn (CI run).
+
+| loop | as landed before (pre_layout=0, old probe post) | with pre_layout=1 | and the probe resistor kept in the loop | this revision |
+|---|---|---|---|---|
+| CCII follower, worst of rest and both peaks | 85.4 / 76.8 | 75.8 / 65.0 | 75.0 / 64.1 | 67.2 / 60.1 |
+| buffer, worst of both loops | 64.8 / 59.3 | 64.8 / 59.3 | 64.6 / 59.1 | 65.1 / 60.2 |
+| OTA and capacitor, worst code | 88.7 / 88.5 | 88.7 / 88.4 | 88.7 / 88.4 | 88.7 / 88.4 |
+
+The buffer was a schematic in the first three columns, so R18 did not touch it there. In this revision its zero
+sits at 53 MHz (XRZ 552 ohm), and the CCII's output devices are four times larger with their cascodes biased
+higher (R17), which together with the other leaves now drawn leaves the follower 4 degrees lower at ff_cold. Runs: `signoff sim signoff/hakea.toml loop --corner tt,ff_cold` on the
+earlier revision's checkout with its merged netlists rewritten, then with this revision's loop post.
+
