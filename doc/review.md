@@ -21,7 +21,7 @@ the top level as its schematic with the drawn top's wire loads, unless a line na
 | R10 | the thd post read the bench's counter, not the latched bits | thd post, all six bits over every analysed period | every code's bits at their rails at every corner | met |
 | R11 | CCII margin read at rest only | loop bench at rest and with the carrier's peak current held in R1 both ways (row ccii_stability) | worst 60.1 degrees at ff_cold, sinking 61.5 uA (every leaf extracted, pre_layout=1) | met |
 | R12 | lopsided reach margins | phase bench, every corner | 7.3 degrees of margin at ss_hot (lag_min 72.7), 9.2 at ff_cold (lag_max 109.2); largest step 2.21 | met |
-| R13 | CI time in operating points | phase bench run time, CI wall and CPU time | the phase, loop and noise benches converge every code directly from learned nodesets (phase at tt 64 s instead of 198 s); CI took 21.3 minutes and 127 CPU-minutes on 8 cores | met |
+| R13 | CI time in operating points | phase bench run time, CI wall and CPU time | the phase, loop and noise benches converge every code directly from learned nodesets (phase at tt 64 s instead of 198 s); CI took 21.8 minutes and 131 CPU-minutes on 8 cores | met |
 | R14 | make check needed packages installed by hand | make check on a clean clone with an empty HOME (CI) | installs requirements.txt itself | met |
 | R15 | stale figures beside devices | reading of cells/ against doc/budget.md | corrected | met |
 | R16 | wake-up in whole periods | wakeup bench, eighth-period steps | 1.5 to 2.1 us (ff_hot to ss_cold), read at the centre of the first settled window (R21) | met |
