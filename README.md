@@ -105,6 +105,10 @@ one row on the cell alone (doc/layout.md, "Sign-off of the drawn cells"). Those 
 Magic's netlists as they are, without the pre-layout gate charge, so their margins read higher than the
 macro's (the CCII's follower 73.3 degrees at ff_cold there, 60.1 in the macro's loop bench).
 
+Outside the sign-off, the behaviour runs (`make behaviour`, in the datasheet) miss one case: with VDDD lost at
+ss_hot the macro powers down 0.32 us after VDDD falls, later than the 0.3 us from which the bench checks it, so
+those six cases read "failed to run". No row of the specification sets that time (doc/failures.md).
+
 The crossings of the ranges and the mismatch records are in doc/corners.md. THD under mismatch now holds: the
 W copy's output devices had entered triode at the carrier's peak, where their cascodes' offsets moved the
 copied current (doc/design_review.rst, R17).
