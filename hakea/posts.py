@@ -75,6 +75,16 @@ def thd_window(code):
     return THD_FIRST - 1 / CARRIER if code == 0 else THD_FIRST + code * THD_STEP - 1 / CARRIER
 
 
+def analysed_period(case, code, time, pin, out, bits, vdd, start, inside):
+    """IN's carrier in mV peak and OUT's THD over the period from START, once the latched bits hold CODE
+    INSIDE it and IN carries at least THD_PEAK."""
+    require_code(case, code, [bit[inside] for bit in bits], np.min(vdd[inside]))
+    peak = measure.sine_fit(time, pin, CARRIER, start, 1)[0]
+    if peak < THD_PEAK:
+        raise bench.BenchError(f"{case}: {peak * 1e3:.1f} mV peak at IN for code {code}, under {THD_PEAK * 1e3:.0f} mV")
+    return peak * 1e3, measure.thd_db(time, out, CARRIER, start, 1)
+
+
 def thd(folder):
     rows = []
     for offset in OFFSETS:
@@ -84,12 +94,8 @@ def thd(folder):
             inside = (time >= start) & (time < start + 1 / CARRIER - 5e-9)
             if not np.any(inside):
                 raise bench.BenchError(f"thd_{offset}.txt: no samples where code {code} is analysed")
-            require_code(f"thd_{offset}.txt", code, [bit[inside] for bit in bits], np.min(vdd[inside]))
-            peak = measure.sine_fit(time, pin, CARRIER, start, 1)[0]
-            if peak < THD_PEAK:
-                raise bench.BenchError(f"thd_{offset}.txt: {peak * 1e3:.1f} mV peak at IN for code {code}, "
-                                       f"under {THD_PEAK * 1e3:.0f} mV")
-            rows.append((float(offset), code, peak * 1e3, measure.thd_db(time, out, CARRIER, start, 1)))
+            rows.append((float(offset), code,
+                         *analysed_period(f"thd_{offset}.txt", code, time, pin, out, bits, vdd, start, inside)))
     bench.save_parts(folder, "thd_codes.csv", "in_offset_v,code,in_peak_mv,thd_db", rows)
     bench.emit("thd_max_db", max(row[3] for row in rows))
     bench.emit("thd_in_peak_min_mv", min(row[2] for row in rows))
@@ -102,11 +108,8 @@ def thd_short(folder):
         time, (pin, out, *bits, vdd) = bench.traces(folder, f"thd_short_{offset}.txt", 3 + BITS)
         start = 3 / CARRIER
         inside = time >= start
-        require_code(f"thd_short_{offset}.txt", 0, [bit[inside] for bit in bits], np.min(vdd[inside]))
-        peak = measure.sine_fit(time, pin, CARRIER, start, 1)[0]
-        if peak < THD_PEAK:
-            raise bench.BenchError(f"thd_short_{offset}.txt: {peak * 1e3:.1f} mV peak at IN, under {THD_PEAK * 1e3:.0f} mV")
-        rows.append((float(offset), peak * 1e3, measure.thd_db(time, out, CARRIER, start, 1)))
+        rows.append((float(offset),
+                     *analysed_period(f"thd_short_{offset}.txt", 0, time, pin, out, bits, vdd, start, inside)))
     bench.save_parts(folder, "thd_short_cases.csv", "in_offset_v,in_peak_mv,thd_db", rows)
     bench.emit("thd_max_db", max(row[2] for row in rows))
     bench.emit("in_peak_min_mv", min(row[1] for row in rows))

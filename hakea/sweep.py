@@ -15,6 +15,7 @@ import re
 import sys
 
 from hakea import bench, posts
+from hakea.command import deck_text, prepare, simulate
 from hakea.corners import ROOT
 
 LEARNED = (0, 1, 2, 4, 8, 16, 32)
@@ -82,19 +83,17 @@ def with_nodesets(text):
 
 def learn(run, source):
     """Runs the learning deck for the deck SOURCE and writes nodesets.inc into RUN."""
-    from hakea import model_bench  # it imports this module
-    model_bench.simulate(run, "learn", model_bench.deck_text(source, learn_control()))
+    simulate(run, "learn", deck_text(source, learn_control()))
     (run / "nodesets.inc").write_text(nodesets(run))
 
 
 def main(name):
-    from hakea import model_bench  # it imports this module
     try:
         run = bench.folder()
-        model_bench.prepare(run)
+        prepare(run)
         source = ROOT / "benches" / f"{name}.sp"
         learn(run, source)
-        model_bench.simulate(run, name, with_nodesets(model_bench.deck_text(source)))
+        simulate(run, name, with_nodesets(deck_text(source)))
         posts.BENCHES[name](run)
     except Exception as error:  # every failure must stop the bench, whatever raised it
         print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)

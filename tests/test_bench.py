@@ -464,3 +464,28 @@ def test_block_post_passes_a_clean_run_of_transistors_only(tmp_path, monkeypatch
     run_folder(tmp_path, monkeypatch, cells="X1 a b c d sg13_hv_nmos\nX2 a b c d sg13_hv_pmos\n")
     bench.main(posts.block, ("sg13_hv_nmos", "sg13_hv_pmos"))
     assert capsys.readouterr().err == ""
+
+
+def short_record(folder, pin_peak):
+    time = np.linspace(0, 4e-6, 8001)
+    out = 1.6 + 0.1 * np.sin(2 * np.pi * 1e6 * time) + 0.001 * np.sin(2 * np.pi * 2e6 * time)
+    pin = 1.6 + pin_peak * np.sin(2 * np.pi * 1e6 * time)
+    traces = [pin, out] + [np.zeros_like(time)] * 6 + [np.full_like(time, 3.3)]
+    for offset in ("-0.05", "0.05"):
+        np.savetxt(folder / f"thd_short_{offset}.txt", np.column_stack([c for trace in traces for c in (time, trace)]))
+
+
+def test_thd_short_post_reads_the_fourth_period(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, monkeypatch)
+    short_record(folder, 0.101)
+    posts.thd_short(folder)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["thd_max_db"]) == pytest.approx(-40.0, abs=0.01)
+    assert float(figures["in_peak_min_mv"]) == pytest.approx(101.0, abs=0.1)
+
+
+def test_thd_short_post_refuses_a_carrier_under_100_mv_at_in(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path, monkeypatch)
+    short_record(folder, 0.0991)
+    with pytest.raises(bench.BenchError, match="99.1 mV peak at IN for code 0"):
+        posts.thd_short(folder)
