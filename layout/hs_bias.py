@@ -47,12 +47,7 @@ def mirror_array(cell):
     top_row = bottoms[-1] + FINGER_W
     tie_rows = [(0.0, TIE), (bottoms[1] + FINGER_W + TIE_GAP, bottoms[1] + FINGER_W + TIE_GAP + TIE),
                 (top_row + 1.0, top_row + 1.0 + TIE)]
-    tie_metal = [kit.ptap(cell, left, y0, right, y1) for y0, y1 in tie_rows]
-    for (_, below), (above, _) in zip(tie_rows[:-1], tie_rows[1:]):
-        for x0 in (left, right - TIE):
-            kit.ptap(cell, x0, below + 0.5, x0 + TIE, above - 0.5)
-    for x0 in (left, right - TIE):
-        kit.rect(cell, "Metal1", x0 + 0.05, 0.05, x0 + TIE - 0.05, tie_rows[-1][1] - 0.05)
+    tie_metal = kit.tie_ladder(cell, left, right, tie_rows, TIE)
 
     ends = {net: [] for net in DRAINS.values()}
     bars = []

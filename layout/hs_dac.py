@@ -99,12 +99,7 @@ def unit_array(cell):
         tie_rows.append((top + TIE_GAP, top + TIE_GAP + TIE))
     last_top = bottoms[-1] + UNIT_W
     tie_rows.append((last_top + 1.0, last_top + 1.0 + TIE))
-    tie_metal = [kit.ptap(cell, left, y0, right, y1) for y0, y1 in tie_rows]
-    for (_, below), (above, _) in zip(tie_rows[:-1], tie_rows[1:]):
-        for x0 in (left, right - TIE):
-            kit.ptap(cell, x0, below + 0.5, x0 + TIE, above - 0.5)
-    for x0 in (left, right - TIE):
-        kit.rect(cell, "Metal1", x0 + 0.05, 0.05, x0 + TIE - 0.05, tie_rows[-1][1] - 0.05)
+    tie_metal = kit.tie_ladder(cell, left, right, tie_rows, TIE)
 
     sources = [0, 1] + list(range(3, FINGERS, 2)) + [FINGERS]  # strips on VSS
     nb_bars = []

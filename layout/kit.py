@@ -279,6 +279,18 @@ def ptap_ring(cell, x0, y0, x1, y1, width=1.0):
     return bottom, top, left, right
 
 
+def tie_ladder(cell, left, right, rows, width):
+    """Substrate tie rows across a device array (ROWS as (y0, y1)), joined by tie columns WIDTH wide at
+    both sides, whose Metal1 runs the array's full height; returns the rows' Metal1."""
+    metal = [ptap(cell, left, y0, right, y1) for y0, y1 in rows]
+    for (_, below), (above, _) in zip(rows[:-1], rows[1:]):
+        for x0 in (left, right - width):
+            ptap(cell, x0, below + 0.5, x0 + width, above - 0.5)
+    for x0 in (left, right - width):
+        rect(cell, "Metal1", x0 + 0.05, 0.05, x0 + width - 0.05, rows[-1][1] - 0.05)
+    return metal
+
+
 def ntap(cell, x0, y0, x1, y1, well=True):
     """N-well tie: n+ Activ with contacts and Metal1 over (x0, y0, x1, y1), and an NWell 0.31 um
     around it unless well=False (the caller draws the well). Returns the Metal1 box."""
