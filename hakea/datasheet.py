@@ -48,12 +48,23 @@ SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 
-LAYOUT_CELLS = (
-    ("hs_ota", "seven pair slices common-centroid in a dummy ring, cascoded mirror"),
-    ("hs_ccii", "common-centroid pair and loads, output and W copy interdigitated between end dummies, 3.5 pF gate link"),
-    ("hs_r12", "R2A R1 R2B between end dummies"),
-    ("hs_cint", "nine 4.4 pF cap_cmim plates, top plate on Z"),
+# The layout pictures: the top cell with its caption, then the leaves in tables of (heading, cells, caption)
+LAYOUT_TOP = ("hakea_shift", "hakea_shift, 273.8 x 289.6 um (0.0793 mm2): hs_cint in the lower left corner, the VDCC "
+              "column on its right (hs_r12, hs_ccii, hs_ota), hs_dac on the OTA's tails, hs_buf at the OUT edge, and "
+              "the shifters and hs_pd along the top edge inside a substrate-tie ring.")
+LAYOUT_LEAVES = (
+    (("hs_ota", ("hs_ota",), "97.3 x 59.7 um: seven pair slices common-centroid in a dummy ring, cascoded mirror"),
+     ("hs_ccii", ("hs_ccii",), "89.6 x 93.7 um: common-centroid pair and loads, output and W copy interdigitated "
+                               "between end dummies, 3.5 pF gate link"),
+     ("hs_r12", ("hs_r12",), "R2A R1 R2B between end dummies"),
+     ("hs_cint", ("hs_cint",), "nine 4.4 pF cap_cmim plates, top plate on Z")),
+    (("hs_dac", ("hs_dac",), "56.3 x 68.6 um: 88 units in one common-centroid array with 20 dummies, switches outside"),
+     ("hs_bias", ("hs_bias",), "38.7 x 26.3 um: reference and its two copies in a 3 x 3 Latin square"),
+     ("hs_buf", ("hs_buf",), "103.8 x 107.2 um: common-centroid pair, ratio devices side by side"),
+     ("hs_ls, hs_pd", ("hs_ls", "hs_pd"), "7.8 x 17.2 um shifter, placed seven times; 55.6 x 22.5 um power-down "
+                                         "cell on the same rails")),
 )
+LAYOUT_CELLS = (LAYOUT_TOP[0],) + tuple(name for leaves in LAYOUT_LEAVES for _, cells, _ in leaves for name in cells)
 
 BLOCK_DIAGRAM = """\
 CODE[5:0], EN --[hs_ls x7]--> d[5:0], en (VDD level); VDDD absent -> power-down
@@ -314,8 +325,8 @@ def read_behaviour(path):
 
 
 def read_layout(folder):
-    pictures = [Path(folder) / f"layout_{name}.png" for name, _ in LAYOUT_CELLS]
-    for path in pictures:
+    pictures = {name: Path(folder) / f"layout_{name}.png" for name in LAYOUT_CELLS}
+    for path in pictures.values():
         if not path.is_file():
             raise missing(path, "layout")
     return pictures
@@ -544,8 +555,8 @@ from one 3.0 to 3.6 V supply over -40 to 125 C with a 10 uA reference current.
 {BLOCK_DIAGRAM}
 ```
 
-The core (hs_ota, hs_ccii, hs_r12 and hs_cint) is drawn and extracted. The rest of the macro is simulated as
-schematics with the kit's models, junction areas and estimated wire loads.
+Every leaf cell and the top are drawn. The macro rows simulate every leaf from its extracted netlist, with the
+kit's pre-layout gate charge, and the top level as its schematic with the drawn top's wire capacitance.
 """
 
 
@@ -682,8 +693,8 @@ Each feedback loop is broken with an AC probe, and the margin is read at every c
 
 {table(("loop", "cases", "smallest phase margin (deg)", "corner"), rows)}
 
-The extracted netlists omit the transistors' gate overlap and fringe capacitance, so the CCII follower reads a
-few degrees more margin extracted than on its schematic ("Layout of the core", section "Extraction").
+The margins include the kit's pre-layout gate charge. A netlist extracted with pre_layout=0 leaves out the
+transistors' overlap and fringe capacitance and reads the CCII follower's margin several degrees high.
 """
 
 
@@ -777,14 +788,24 @@ The behaviour runs (`make behaviour`) cover cases outside the sign-off's rows. O
 
 
 def section_layout(pictures, out):
-    links = [f"![{name}]({Path(os.path.relpath(path, out)).as_posix()})" for (name, _), path in zip(LAYOUT_CELLS, pictures)]
-    return f"""## Layout
+    def link(name):
+        return f"![{name}]({Path(os.path.relpath(pictures[name], out)).as_posix()})"
 
-The four cells of the core are drawn, and every macro row above simulates their extracted netlists. "Layout of
-the core" gives their dimensions, matching and rule measures.
+    tables = [table(tuple(heading for heading, _, _ in leaves),
+                    [[" ".join(link(name) for name in cells) for _, cells, _ in leaves],
+                     [caption for _, _, caption in leaves]])
+              for leaves in LAYOUT_LEAVES]
+    text = f"""## Layout
 
-{table(tuple(name for name, _ in LAYOUT_CELLS), [links, [caption for _, caption in LAYOUT_CELLS]])}
+Every leaf cell and the top cell are drawn, and every macro row above simulates the extracted leaves. "Layout"
+gives their dimensions, matching and rule measures.
+
+{link(LAYOUT_TOP[0])}
+
+{LAYOUT_TOP[1]}
+
 """
+    return text + "\n\n".join(tables) + "\n"
 
 
 # MAIN

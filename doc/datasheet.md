@@ -24,8 +24,8 @@ IN --+-- P [hs_ota: 7 pair slices, one cascoded mirror] Z --+-- [hs_cint 40 pF] 
 EN, VDDD, VREF --[hs_pd]--> run/run_b to every block; Z and OUT held at VREF while powered down
 ```
 
-The core (hs_ota, hs_ccii, hs_r12 and hs_cint) is drawn and extracted. The rest of the macro is simulated as
-schematics with the kit's models, junction areas and estimated wire loads.
+Every leaf cell and the top are drawn. The macro rows simulate every leaf from its extracted netlist, with the
+kit's pre-layout gate charge, and the top level as its schematic with the drawn top's wire capacitance.
 
 ## Pins
 
@@ -162,8 +162,8 @@ Each feedback loop is broken with an AC probe, and the margin is read at every c
 | output buffer | inner and outer loop, 5 pF, every crossing | 60.23 | ff_cold |
 | OTA and 40 pF integrator | every code | 88.44 | ff_cold |
 
-The extracted netlists omit the transistors' gate overlap and fringe capacitance, so the CCII follower reads a
-few degrees more margin extracted than on its schematic ("Layout of the core", section "Extraction").
+The margins include the kit's pre-layout gate charge. A netlist extracted with pre_layout=0 leaves out the
+transistors' overlap and fringe capacitance and reads the CCII follower's margin several degrees high.
 
 ## Power and power-down
 
@@ -310,10 +310,19 @@ The behaviour runs (`make behaviour`) cover cases outside the sign-off's rows. O
 
 ## Layout
 
-The four cells of the core are drawn, and every macro row above simulates their extracted netlists. "Layout of
-the core" gives their dimensions, matching and rule measures.
+Every leaf cell and the top cell are drawn, and every macro row above simulates the extracted leaves. "Layout"
+gives their dimensions, matching and rule measures.
+
+![hakea_shift](layout_hakea_shift.png)
+
+hakea_shift, 273.8 x 289.6 um (0.0793 mm2): hs_cint in the lower left corner, the VDCC column on its right (hs_r12, hs_ccii, hs_ota), hs_dac on the OTA's tails, hs_buf at the OUT edge, and the shifters and hs_pd along the top edge inside a substrate-tie ring.
 
 | hs_ota | hs_ccii | hs_r12 | hs_cint |
 |---|---|---|---|
 | ![hs_ota](layout_hs_ota.png) | ![hs_ccii](layout_hs_ccii.png) | ![hs_r12](layout_hs_r12.png) | ![hs_cint](layout_hs_cint.png) |
-| seven pair slices common-centroid in a dummy ring, cascoded mirror | common-centroid pair and loads, output and W copy interdigitated between end dummies, 3.5 pF gate link | R2A R1 R2B between end dummies | nine 4.4 pF cap_cmim plates, top plate on Z |
+| 97.3 x 59.7 um: seven pair slices common-centroid in a dummy ring, cascoded mirror | 89.6 x 93.7 um: common-centroid pair and loads, output and W copy interdigitated between end dummies, 3.5 pF gate link | R2A R1 R2B between end dummies | nine 4.4 pF cap_cmim plates, top plate on Z |
+
+| hs_dac | hs_bias | hs_buf | hs_ls, hs_pd |
+|---|---|---|---|
+| ![hs_dac](layout_hs_dac.png) | ![hs_bias](layout_hs_bias.png) | ![hs_buf](layout_hs_buf.png) | ![hs_ls](layout_hs_ls.png) ![hs_pd](layout_hs_pd.png) |
+| 56.3 x 68.6 um: 88 units in one common-centroid array with 20 dummies, switches outside | 38.7 x 26.3 um: reference and its two copies in a 3 x 3 Latin square | 103.8 x 107.2 um: common-centroid pair, ratio devices side by side | 7.8 x 17.2 um shifter, placed seven times; 55.6 x 22.5 um power-down cell on the same rails |

@@ -229,8 +229,8 @@ ring's east end, below IREF. Every position comes from the leaves' bounding boxe
   and hs_bias's ties, via stacks from the CCII's and the buffer's rails, and Metal1 or Metal2 joins to every
   ring. VDDD is a Metal4 strap to the row's west end.
 - `python3 -m layout.lef hakea_shift` writes the abstract (build/lef/hakea_shift.lef) from the GDS: CLASS
-  BLOCK, SIZE, the pins in the schematic's port order, and OBS on every metal up to Metal5. TopMetal1 and
-  TopMetal2 over the capacitor are not in the OBS, so the chip's router must keep them clear of the macro.
+  BLOCK, SIZE, the pins in the schematic's port order, and OBS over the whole macro on every metal that it uses,
+  Metal1 to TopMetal1. TopMetal2 is not in the OBS, so the chip's router must keep it clear of the macro.
 
 | pin | layer | place |
 |---|---|---|
