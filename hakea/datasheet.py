@@ -48,23 +48,23 @@ SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 
-# The layout pictures: the top cell with its caption, then the leaves in tables of (heading, cells, caption)
+# The layout pictures: the top cell with its caption, then the leaves in tables of (cells, caption), a column each
 LAYOUT_TOP = ("hakea_shift", "hakea_shift, 273.8 x 289.6 um (0.0793 mm2): hs_cint in the lower left corner, the VDCC "
               "column on its right (hs_r12, hs_ccii, hs_ota), hs_dac on the OTA's tails, hs_buf at the OUT edge, and "
               "the shifters and hs_pd along the top edge inside a substrate-tie ring.")
 LAYOUT_LEAVES = (
-    (("hs_ota", ("hs_ota",), "97.3 x 59.7 um: seven pair slices common-centroid in a dummy ring, cascoded mirror"),
-     ("hs_ccii", ("hs_ccii",), "89.6 x 93.7 um: common-centroid pair and loads, output and W copy interdigitated "
-                               "between end dummies, 3.5 pF gate link"),
-     ("hs_r12", ("hs_r12",), "R2A R1 R2B between end dummies"),
-     ("hs_cint", ("hs_cint",), "nine 4.4 pF cap_cmim plates, top plate on Z")),
-    (("hs_dac", ("hs_dac",), "56.3 x 68.6 um: 88 units in one common-centroid array with 20 dummies, switches outside"),
-     ("hs_bias", ("hs_bias",), "38.7 x 26.3 um: reference and its two copies in a 3 x 3 Latin square"),
-     ("hs_buf", ("hs_buf",), "103.8 x 107.2 um: common-centroid pair, ratio devices side by side"),
-     ("hs_ls, hs_pd", ("hs_ls", "hs_pd"), "7.8 x 17.2 um shifter, placed seven times; 55.6 x 22.5 um power-down "
-                                         "cell on the same rails")),
+    ((("hs_ota",), "97.3 x 59.7 um: seven pair slices common-centroid in a dummy ring, cascoded mirror"),
+     (("hs_ccii",), "89.6 x 93.7 um: common-centroid pair and loads, output and W copy interdigitated "
+                     "between end dummies, 3.5 pF gate link"),
+     (("hs_r12",), "R2A R1 R2B between end dummies"),
+     (("hs_cint",), "nine 4.4 pF cap_cmim plates, top plate on Z")),
+    ((("hs_dac",), "56.3 x 68.6 um: 88 units in one common-centroid array with 20 dummies, switches outside"),
+     (("hs_bias",), "38.7 x 26.3 um: reference and its two copies in a 3 x 3 Latin square"),
+     (("hs_buf",), "103.8 x 107.2 um: common-centroid pair, ratio devices side by side"),
+     (("hs_ls", "hs_pd"), "7.8 x 17.2 um shifter, placed seven times; 55.6 x 22.5 um power-down "
+                           "cell on the same rails")),
 )
-LAYOUT_CELLS = (LAYOUT_TOP[0],) + tuple(name for leaves in LAYOUT_LEAVES for _, cells, _ in leaves for name in cells)
+LAYOUT_CELLS = (LAYOUT_TOP[0],) + tuple(name for leaves in LAYOUT_LEAVES for cells, _ in leaves for name in cells)
 
 BLOCK_DIAGRAM = """\
 CODE[5:0], EN --[hs_ls x7]--> d[5:0], en (VDD level); VDDD absent -> power-down
@@ -791,9 +791,9 @@ def section_layout(pictures, out):
     def link(name):
         return f"![{name}]({Path(os.path.relpath(pictures[name], out)).as_posix()})"
 
-    tables = [table(tuple(heading for heading, _, _ in leaves),
-                    [[" ".join(link(name) for name in cells) for _, cells, _ in leaves],
-                     [caption for _, _, caption in leaves]])
+    tables = [table(tuple(", ".join(cells) for cells, _ in leaves),
+                    [[" ".join(link(name) for name in cells) for cells, _ in leaves],
+                     [caption for _, caption in leaves]])
               for leaves in LAYOUT_LEAVES]
     text = f"""## Layout
 
