@@ -42,6 +42,19 @@ showed it. Figures are from the schematic (kit models, estimated wire loads) unl
   settle, and every code converges directly. The phase bench at tt took 64 s instead of 198 s, with no gmin
   stepping after the seven learned codes. Run: `signoff sim signoff/hakea.toml phase --corner tt`, before and
   after.
+- **The thd bench ran out of time at the cold corners.** In CI on a host with 8 vCPUs that gave each run about
+  half a core, the thd runs at ss_cold and ff_cold passed signoff's 30-minute time-out, and hakea ended in SIGNOFF
+  FAIL (spec, thd). Alone on the idle host, the ss_cold run took 20.1 minutes. Cause: with `rusage all` on 6 us of
+  the deck (extracted leaves), ss_cold needed about as many Newton iterations as tt (3940 against 3961) but spent
+  8.0 s in LU factorisation against 0.9 s, because Sparse 1.3's ordering carried 9254 fill-in entries against
+  1470. The order is chosen once, from the first matrix, and pivots under pivtol (default 1e-13) are refused; at
+  -40 C the off devices' conductances are smaller than that. Options that did not help: pivrel 1e-2 and 1e-5,
+  pivtol 1e-10, gmin 1e-11, flushing denormals to zero, and KLU (its operating point failed on a singular matrix).
+  Fix: `pivtol=1e-18` for every macro bench (signoff/hakea.toml, [spice]), which leaves 829 fill-in entries. Runs:
+  the thd deck's first 25 us at tt and ss_cold, with the same THD to 0.001 dB, then `signoff sim
+  signoff/hakea.toml thd --corner ss_cold` in 10.3 minutes, with every code's THD within 0.0005 dB of the CI run
+  before the change (-53.53 dB worst). The same CI run took 26 minutes at tt, so the thd bench's runs may now take
+  60 minutes (`minutes = 60`).
 
 ## hs_ota, hs_dac, hs_bias
 
