@@ -113,11 +113,11 @@ The crossings of the ranges and the mismatch records are in doc/corners.md. THD 
 W copy's output devices had entered triode at the carrier's peak, where their cascodes' offsets moved the
 copied current (doc/design_review.rst, R17).
 
-The last CI run (`.ci/run` on a clean clone, on a host with 8 vCPUs that lost about half their time to steal
-under full load) took 55.8 minutes of wall time and 240 CPU-minutes (user and system). Its thd runs took 23 to
-24 minutes a corner; the thd bench allows them 60. The codes of the phase, loop and noise benches start from
-operating points learned at seven codes (hakea.sweep), about three times faster than gmin stepping at every
-code.
+The last two CI runs (`.ci/run` on a clean clone, on a host with 8 vCPUs that lost up to half their time to steal
+under full load) took 30.9 and 55.8 minutes of wall time and 179 and 240 CPU-minutes (user and system). Their thd
+runs took 9.5 and 24 minutes a corner; the thd bench allows them 60. The codes of the phase, loop and noise
+benches start from operating points learned at seven codes (hakea.sweep), about three times faster than gmin
+stepping at every code.
 
 ## Datasheet and model
 
